@@ -1,0 +1,31 @@
+* read column
+.subckt column RBL PCH_N OCLK OCLKB ISO Q VDDP VSS
+
+* precharge, about 30 fF of bitline restored well inside the low phase
+XPRE RBL PCH_N VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* half keeper
+* Long and narrow, so one read stack still wins under footer bounce at ss_cold while it
+* holds against two singly-cut stacks and neighbour coupling at ff_hot.
+XKEEP RBL SO VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* skewed sense, trip near 0.6 VDD so a shallow discharge reads
+XSN SO RBL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP SO RBL VDDP VDDP sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* output latch, transparent in the high phase
+XTG SO X OCLK OCLKB VDDP VSS tgate
+XLI X XB VDDP VSS inv_1
+XLF XB X OCLKB OCLK VDDP VSS cinv
+
+* output driver, low while ISO is high
+* 20 fF load plus wire
+XOD XB ISO Q VDDP VSS nor2_1
+XHQ Q ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* local wire
+CSO SO VSS 0.5f
+CX X VSS 0.5f
+CXB XB VSS 0.5f
+CQ Q VSS 3f
+.ends

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who were given only the
+specification and the plan and who worked concrete cases through it. Every finding below was
+accepted and fixed in the plan or the design. No limit was eased. The last column names the bench
+or run that covers the case, and says so plainly where nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A cycle with WE low after a write raised WWL on bitlines that still held the last word,
+       so another row was overwritten.
+     - serious
+     - WE is an input of the write predecode (``dec_pre`` enable of the low address pair), so
+       no write wordline rises while the registered WE is low.
+     - macro bench, two cycles with WE low and WA on words whose data differ from the
+       bitlines (``errors``)
+   * - DR2
+     - NMOS clamps on driver outputs fought drivers that powered up high during the ramp, so
+       VDDP stalled.
+     - serious
+     - Isolation is logical. ISO gates the read and write wordline clocks and every output
+       driver, and a small holder on VDD keeps each wordline, FEN and output low while VDDP
+       is down.
+     - macro bench cold wake (``ready_ns``, ``wake_errors``)
+   * - DR3
+     - The WE register could power up set and write a random row before the ready edge.
+     - serious
+     - The write wordline clock is gated by ISO, so no WWL can rise before ISO falls at the
+       ready edge. The register itself loads freely (see R1 below).
+     - macro bench cold wake with the WE register tipped to 1 by ``.ic``
+   * - DR4
+     - CLK could stop before the header turned off, so VDDP stayed up in sleep.
+     - serious
+     - The rising edge that sees SLEEP high drops READY, raises ISO and turns both segments
+       off.
+     - sequencer cocotb bench (not yet run in CI), macro bench sleep with CLK stopped high
+       (``sleep_ua``)
+   * - DR5
+     - A 1 us sleep never powers the periphery down, so the benches only saw warm wakes.
+     - serious
+     - The macro bench starts asleep with VDDP at 0 V and the periphery's latches tipped
+       toward their worst states, and wakes from there.
+     - macro bench cold wake at every corner
+   * - DR6
+     - A small SEG1 left VDDP near 0.3 V at the ready edge.
+     - serious
+     - SEG1 is sized for the ramp and its gate is slewed by a weak always-on driver. With
+       high-Vt devices at ss_cold this takes 840 um (about 7 ohm), not the 100 um first
+       estimated.
+     - header sizing runs (ramp 3.37 ns at ss_cold), macro bench cold wake
+   * - DR7
+     - Sleep current was read before VDDP settled.
+     - major
+     - The sleep lasts until VDDP has settled, which the macro bench's measurement checks,
+       failing otherwise.
+     - macro bench ``sleep_ua`` at ff_hot
+   * - DR8
+     - Read access did not start at the CLK pin.
+     - major
+     - The read bench starts at the CLK pin with the clock tree, flop-launched addresses, the
+       header and VDDP's decoupling.
+     - read bench (``access_ns``), macro bench samples at 4.5 ns
+   * - DR9
+     - Inputs were sampled on a late internal clock, so a new address could race through.
+     - major
+     - Latches and registers close on a tap two stages from the pin, behind an input
+       inverter, and every bench launches its inputs from kit flops.
+     - read and macro benches at ff_hot
+   * - DR10
+     - Write drivers and WWL started on the same edge.
+     - major
+     - The drivers take new data from the rising edge, WWL rises in the low phase, and the
+       write bench has whole write columns and writes opposite data.
+     - write bench (``write_ns``)
+   * - DR11
+     - The keeper case was miscounted.
+     - major
+     - The read bench has the keeper case on each port: a 0 read under two singly-cut paths
+       with every other row at 1 and the other port discharging its bitlines.
+     - read bench at every corner and both temperature ends
+   * - DR12
+     - Bench cost was over CI's time and memory.
+     - major
+     - Read and write benches use an array with only its far corner drawn, and the macro
+       run's measured cost sets ``minutes`` and CI's ``-j``.
+     - measured costs in the README
+   * - DR13
+     - The hold margin budget sat on the limit.
+     - major
+     - Budget of 350 mV as mean minus three sigma.
+     - hnm bench, 30 samples at ss_cold
+   * - DR14
+     - The output latch closed against precharge.
+     - minor
+     - Precharge turns on only after the output latch clock has fallen (NOR of CLK and OCLK).
+     - macro bench, outputs also sampled at the next rising edge
+
+A second review of the plan added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A write launched on the ready edge was lost, because a WE register cleared while ISO
+       is high could not load at that edge.
+     - serious
+     - The WE register loads at every edge, and only the write wordline clock is gated by ISO.
+       ISO falls after CLK has risen, so the gate opens while the write clock is off.
+     - macro bench, writes on both ready edges read back later (``errors``)
+   * - R2
+     - Outputs were checked only before the output latch closes, so a latch that failed to
+       hold passed.
+     - serious
+     - Every output is compared at 4.5 ns after its edge and again at the next rising edge.
+     - read and macro bench measurements

@@ -1,0 +1,25 @@
+# Sequencer on sky130hd
+
+SEQ_FLOW_CONFIG := $(abspath $(dir $(DESIGN_CONFIG)))
+SEQ_LIB_DIR     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = sequencer
+export DESIGN_NICKNAME = sequencer
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(SEQ_FLOW_CONFIG)/../../rtl/sequencer.sv
+export SDC_FILE           = $(SEQ_FLOW_CONFIG)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Time a slow and a fast corner
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES     = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN  = 0.1
+
+# Size the die
+# The core is kept wide enough for two met4 and met5 straps of the platform grid.
+export DIE_AREA      = 0 0 60 60
+export CORE_AREA     = 10 10 50 50
+export PLACE_DENSITY = 0.4

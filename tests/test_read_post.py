@@ -1,0 +1,109 @@
+"""Read access tests."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from regfile.read_post import access, read_cases
+from regfile.waves import clock_edges, read_wave
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "read"
+VDD = 1.8
+
+
+def run_post(cases, folder=CASES, vdd=VDD):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER="tt",
+               SIGNOFF_TEMP="27", SIGNOFF_SEED="1", READ_CASES=str(cases))
+    return subprocess.run([sys.executable, "-m", "regfile.read_post"], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+def write_cases(path, rows):
+    path.write_text("edge_ns,port,bit,expect\n" + "".join(row + "\n" for row in rows))
+    return path
+
+
+# check known answers
+
+def test_each_case():
+    wave = read_wave(CASES / "read_wave.txt")
+    edges = clock_edges(wave, VDD)
+    results = [access(wave, case, edges, VDD) for case in read_cases(CASES / "read_cases.csv")]
+    # A0 rises, B15 glitches and settles at 8 ns, A5 rises, A0 falls with no edge after it
+    assert [delay * 1e9 for delay, _ in results] == pytest.approx([2.5, 3.0, 3.2, 2.9], abs=1e-6)
+    assert not any(wrong for _, wrong in results)
+
+
+def test_worst_in_both_orders(tmp_path):
+    rows = (CASES / "read_cases.csv").read_text().splitlines()[1:]
+    for order in (rows, rows[::-1]):
+        result = figures(run_post(write_cases(tmp_path / "cases.csv", order)))
+        assert result == {"access_ns": pytest.approx(3.2, abs=1e-6), "wrong_bits": 0}
+
+
+def test_wrong_output_costs_a_period():
+    result = run_post(CASES / "read_cases_wrong.csv")
+    assert figures(result) == {"access_ns": pytest.approx(10.0, abs=1e-6), "wrong_bits": 1}
+    assert "port B bit 0 at the 25 ns edge" in result.stdout
+
+
+def test_value_at_next_edge_is_checked(tmp_path):
+    # B15 reads 0 at 9.5 ns and 15 ns but 1 in between, so expecting 1 fails at both
+    result = run_post(write_cases(tmp_path / "cases.csv", ["5,B,15,1", "5,A,0,1"]))
+    assert figures(result)["wrong_bits"] == 1
+
+
+# reject bad inputs
+
+@pytest.mark.parametrize("row, reason", [
+    ("8,A,0,1", "no rising edge of v\\(clk\\) within 2 ns of 8 ns"),
+    ("5,C,0,1", "port 'C' is not A or B"),
+    ("5,A,16,1", "bit '16' is not an integer from 0 to 15"),
+    ("5,A,0,2", "expect '2' is not an integer from 0 to 1"),
+    ("5,A,0", "line 2 has 3 fields"),
+    ("five,A,0,1", "edge_ns 'five' is not a number"),
+    ("5,B,7,1", "no column v\\(qb7\\)"),
+])
+def test_bad_case_fails(tmp_path, row, reason):
+    result = run_post(write_cases(tmp_path / "cases.csv", [row]))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert re.search(reason, result.stderr)
+
+
+def test_missing_files_fail(tmp_path):
+    result = run_post(tmp_path / "absent.csv")
+    assert result.returncode == 1 and "absent.csv: cannot read" in result.stderr
+    result = run_post(CASES / "read_cases.csv", folder=tmp_path)
+    assert result.returncode == 1 and "read_wave.txt: cannot read" in result.stderr
+
+
+def test_garbled_wave_fails(tmp_path):
+    lines = (CASES / "read_wave.txt").read_text().splitlines()
+    lines[5] = lines[5][:20]
+    (tmp_path / "read_wave.txt").write_text("\n".join(lines) + "\n")
+    result = run_post(CASES / "read_cases.csv", folder=tmp_path)
+    assert result.returncode == 1
+    assert "line 6 has" in result.stderr
+
+
+def test_sample_past_the_data_fails(tmp_path):
+    # cut at 42 ns, the read at 35 ns has no sample at its 45 ns fallback edge
+    lines = (CASES / "read_wave.txt").read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= 42e-9]
+    (tmp_path / "read_wave.txt").write_text("\n".join(lines[:1] + kept) + "\n")
+    result = run_post(write_cases(tmp_path / "cases.csv", ["35,A,0,0"]), folder=tmp_path)
+    assert result.returncode == 1
+    assert "outside the data" in result.stderr
