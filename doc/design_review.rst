@@ -128,3 +128,61 @@ A second review of the plan added these cases.
      - serious
      - Every output is compared at 4.5 ns after its edge and again at the next rising edge.
      - read and macro bench measurements
+
+The design as built departs from the plan (doc/architecture.md, last table). A third review
+was given only the specification and that page, and worked cases through it without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R3
+     - While port B discharges on row 15, each unread row's VGND sinks toward B's bitlines
+       through B's off access devices, so port A's paths through those rows have one off
+       device. The review assumed rows 0 to 13 were only capacitance in the read bench.
+     - serious as reported
+     - No circuit change. The read bench draws rows 0 to 13 on the measured bits 12 to 15,
+       and its keeper case is this one. The plan's wording was corrected.
+     - read bench keeper case, every corner and both temperature ends
+   * - R4
+     - Array leakage estimated at 10 to 32 uA at ff_hot from 90 nA/um, over the 10 uA limit.
+     - serious as reported
+     - None. A one-cell transient in sleep conditions (bitlines and wordlines at 0 V, VGND
+       floating) leaks 6.6 nA at ff_hot, 1.7 uA for the array.
+     - macro bench ``sleep_ua`` at ff_hot
+   * - R5
+     - The ramp figure seemed to leave the 26.8 pF decoupling out of VDDP's load.
+     - major as reported
+     - Wording only. The 3.37 ns figure includes the decoupling, 38.8 pF in all.
+     - macro bench cold wake at every corner
+   * - R6
+     - The read on the ready edge waits for ISO to release RCLK, and no figure timed it.
+     - major
+     - The read bench's ready-edge read now flips every output, so ``access_ns`` includes it.
+     - read bench at every corner
+   * - R7
+     - A write launched on the edge that sees SLEEP high is lost.
+     - major as reported
+     - None. The interface forbids an access on that edge, and the benches launch none.
+     - interface rule in the README
+   * - R8
+     - The sequencer seemed to have no reset.
+     - major as reported
+     - Wording only. RST_N puts the sequencer to sleep, and the changed plan had left it out.
+     - sequencer cocotb bench and reset test
+   * - R9
+     - The macro bench slept only with CLK stopped high.
+     - minor
+     - A second sleep stops CLK low for 1 us before the last wake and the read of every word.
+     - macro bench (``wake_errors``, ``retention_errors``)
+   * - R10
+     - Outputs that hold a 1 dip toward 0 at every rising edge while the latch is open onto
+       a precharged bitline.
+     - minor
+     - None. The dip is stated with the outputs' hold time, and ``power_mw`` includes it.
+     - macro bench ``power_mw``

@@ -9,6 +9,7 @@ BITS = 16
 MASK = (1 << BITS) - 1
 CHECKER = 0x5555
 SLEW_NS = 0.1
+LOW_STOP_US = 1.0
 
 
 @dataclass
@@ -30,6 +31,7 @@ class Plan:
     preset: list = field(default_factory=list)
     windows: list = field(default_factory=list)
     sleep_edge: int = 0
+    low_stop_edge: int = -1
     end_ns: float = 0.0
     far_only: bool = False
 
@@ -43,7 +45,7 @@ def checkerboard(word):
 
 
 def build_plan(seed=1, sleep_us=20.0):
-    """Cold wake, checkerboard and inverse, bubbles, random traffic, sleep, wake, read all."""
+    """Cold wake, checkerboard and inverse, bubbles, random traffic, two sleeps, read all."""
     rng = random.Random(seed)
     plan = Plan()
     plan.preset = [rng.getrandbits(BITS) for _ in range(WORDS)]
@@ -82,18 +84,22 @@ def build_plan(seed=1, sleep_us=20.0):
     cycles.append(Cycle(sleep=1))
     cycles.append(Cycle(ra=9, rb=6, wa=7, we=1, d=0xBEEF, check="wake"))
 
+    # second sleep, CLK stopped low for 1 us, then a wake with a read and a write
+    plan.low_stop_edge = len(cycles)
+    cycles.append(Cycle(sleep=1))
+    cycles.append(Cycle(sleep=1))
+    cycles.append(Cycle(ra=7, rb=2, wa=11, we=1, d=0x0F0F, check="wake"))
+
     # every word on both ports
     for word in range(WORDS):
         cycles.append(Cycle(ra=word, rb=WORDS - 1 - word, check="retention"))
     cycles.append(Cycle())
 
-    # edge times, with the sleep gap after the sleep edge
-    gap_ns = sleep_us * 1000.0
+    # edge times, with the two sleep gaps
+    gaps_ns = {plan.sleep_edge + 1: sleep_us * 1000.0, plan.low_stop_edge + 1: LOW_STOP_US * 1000.0}
     time_ns = 0.0
     for index in range(len(cycles)):
-        time_ns += PERIOD_NS
-        if index == plan.sleep_edge + 1:
-            time_ns += gap_ns
+        time_ns += PERIOD_NS + gaps_ns.get(index, 0.0)
         plan.edges_ns.append(time_ns)
     plan.end_ns = plan.edges_ns[-1] + PERIOD_NS
 
@@ -102,6 +108,7 @@ def build_plan(seed=1, sleep_us=20.0):
     plan.windows.append(("sleep", edges[plan.sleep_edge], edges[plan.sleep_edge + 1] - PERIOD_NS))
     plan.windows.append(("wake", 0.0, edges[2] + 1.0))
     plan.windows.append(("wake", edges[plan.sleep_edge + 1] - PERIOD_NS, edges[plan.sleep_edge + 2] + 1.0))
+    plan.windows.append(("wake", edges[plan.low_stop_edge + 1] - PERIOD_NS, edges[plan.low_stop_edge + 2] + 1.0))
     return plan
 
 
@@ -116,16 +123,16 @@ def set_edges(plan):
 
 
 def build_read_plan():
-    """Both ports on the far row with every bit discharging, then the keeper case on each port."""
+    """Both ports on the far row with every bit discharging, and the keeper case on each port."""
     plan = Plan(far_only=True)
     plan.preset = [MASK] * 14 + [0, MASK]
+    # The ready-edge read flips every output from its isolated 0, so its later RCLK is timed too.
     plan.cycles = [Cycle(sleep=1), Cycle(sleep=1),
-                   Cycle(ra=14, rb=14, check="read"),
                    Cycle(ra=15, rb=15, check="read"),
                    Cycle(ra=14, rb=15, check="read"),
                    Cycle(ra=15, rb=14, check="read"),
-                   Cycle(ra=15, rb=15, check="read"),
                    Cycle(ra=14, rb=14, check="read"),
+                   Cycle(ra=15, rb=15, check="read"),
                    Cycle()]
     set_edges(plan)
     return plan
@@ -199,7 +206,7 @@ def level_pwl(values, edges_ns, vdd="{vdd}"):
 
 
 def clock_pwl(plan, vdd="{vdd}"):
-    """100 MHz, rising at every edge, held high from the sleep edge to the restart."""
+    """100 MHz, held high after the first sleep edge and low after the second until each restart."""
     points = [(0.0, 0)]
     edges = plan.edges_ns
     for index, edge in enumerate(edges):
