@@ -42,8 +42,8 @@ or run that covers the case, and says so plainly where nothing covers it yet.
      - serious
      - The rising edge that sees SLEEP high drops READY, raises ISO and turns both segments
        off.
-     - sequencer cocotb bench (not yet run in CI), macro bench sleep with CLK stopped high
-       (``sleep_ua``)
+     - sequencer cocotb bench (CLK stopped at both levels after the sleep edge), macro bench
+       sleeps with CLK stopped high and low (``sleep_ua``, ``retention_errors``)
    * - DR5
      - A 1 us sleep never powers the periphery down, so the benches only saw warm wakes.
      - serious

@@ -44,7 +44,7 @@ def checkerboard(word):
     return CHECKER if word % 2 == 0 else CHECKER ^ MASK
 
 
-def build_plan(seed=1, sleep_us=20.0):
+def build_plan(seed=1, sleep_us=50.0):
     """Cold wake, checkerboard and inverse, bubbles, random traffic, two sleeps, read all."""
     rng = random.Random(seed)
     plan = Plan()
@@ -266,7 +266,7 @@ def write_windows(plan, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--sleep-us", type=float, default=20.0)
+    parser.add_argument("--sleep-us", type=float, default=50.0)
     parser.add_argument("--prefix", default="benches/macro")
     parser.add_argument("--bench", choices=["macro", "read", "write"], default="macro")
     args = parser.parse_args()
