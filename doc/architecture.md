@@ -46,7 +46,7 @@ High-Vt segments leak about 20 pA/um at ff_hot against 90 nA/um for the standard
 | macro | whole macro, 5,400 devices with the bench's flops. Cold wake from VDDP at 0 V with the WE register and output latches tipped high, a read and a write on the ready edge, checkerboard and inverse to every word with both ports read every cycle, two cycles with WE low on words whose data differ from the bitlines, ten cycles of seeded random traffic, sleep with CLK stopped high, a wake with a read and a write on the ready edge, sleep with CLK stopped low, a third wake with a read and a write, every word on both ports | errors, power_mw, ready_ns, wake_errors, retention_errors, sleep_ua, inrush_ma |
 | hnm | one cell's butterfly, DC, 30 mismatch samples at ss_cold | hnm_mv |
 
-Every output is sampled 4.5 ns after its edge and again at the next rising edge. The macro bench's first sleep stops CLK high for 50 us, long enough for VDDP to settle at ff_hot, and its second stops CLK low for 1 us. The read on the ready edge flips every output, so access_ns includes its later RCLK.
+Every output is sampled 4.5 ns after its edge and again at the next rising edge. The macro bench's first sleep stops CLK high for 50 us, and the measurement fails the run if VDDP has not settled by its end, and its second stops CLK low for 1 us. The read on the ready edge flips every output, so access_ns includes its later RCLK.
 
 The output latches open two stages after each rising edge while the bitlines are still precharged, so an output that holds a 1 dips toward 0 and recovers in every cycle. The outputs hold their previous value for about that delay after CLK rises. The power figure includes these transitions. Every bench starts with `uic` from its initial conditions, because the operating point with a preset array took most of the run, and uses KLU.
 
