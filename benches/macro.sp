@@ -3,6 +3,10 @@ macro bench, whole register file from a cold wake
 .include benches/harness.spice
 .include benches/macro_stim.spice
 
+* Gear integration, because trapezoidal steps of 50 ns ring the supply current by +-10 uA around
+* a sleep current of nanoamps.
+.option method=gear
+
 * A long TMAX lets the stopped-clock sleep run in large steps. The sources' corners still
 * set breakpoints at every edge.
 .tran 0.05n {tstop} 0 50n uic

@@ -13,6 +13,8 @@ SLEEP_EARLIER = 500e-9
 SETTLE_SPAN = 1e-6
 SETTLE_VOLTS = 5e-3
 SETTLE_CHANGE = 0.03
+# A change below 20 nA, 1% of the stretch limit, counts as settled however small the current.
+SETTLE_FLOOR = 20e-9
 
 
 def read_expect(path):
@@ -85,7 +87,7 @@ def sleep_current(time, current, vddp, start, end):
     last = window_mean(time, current, end - SLEEP_TAIL, end)
     earlier = window_mean(time, current, end - SLEEP_EARLIER - SLEEP_TAIL, end - SLEEP_EARLIER)
     change = abs(last - earlier) / abs(last) if last else float("inf")
-    if movement >= SETTLE_VOLTS or change >= SETTLE_CHANGE:
+    if movement >= SETTLE_VOLTS or (change >= SETTLE_CHANGE and abs(last - earlier) >= SETTLE_FLOOR):
         raise MeasureError(f"sleep window not settled: VDDP moved {movement * 1e3:.2f} mV over the last "
                            f"{SETTLE_SPAN * 1e9:g} ns, current changed {change * 100:.2f}% in "
                            f"{SLEEP_EARLIER * 1e9:g} ns")

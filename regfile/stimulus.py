@@ -106,7 +106,7 @@ def build_plan(seed=1, sleep_us=50.0):
     edges = plan.edges_ns
     plan.windows.append(("power", edges[power_first], edges[power_last]))
     plan.windows.append(("sleep", edges[plan.sleep_edge], edges[plan.sleep_edge + 1] - PERIOD_NS))
-    plan.windows.append(("wake", 0.0, edges[2] + 1.0))
+    plan.windows.append(("wake", 1.0, edges[2] + 1.0))
     plan.windows.append(("wake", edges[plan.sleep_edge + 1] - PERIOD_NS, edges[plan.sleep_edge + 2] + 1.0))
     plan.windows.append(("wake", edges[plan.low_stop_edge + 1] - PERIOD_NS, edges[plan.low_stop_edge + 2] + 1.0))
     return plan

@@ -179,3 +179,16 @@ def test_stored_wave_uses_ngspice_sign():
     wave = read_wave(CASES / "macro_wave.txt")
     assert wave.time[-1] == pytest.approx(1512e-9)
     assert np.all(wave["i(vmacro)"] <= 0)
+
+
+def test_nanoamp_sleep_current_with_small_absolute_change_is_settled(tmp_path):
+    # scale the whole current to nanoamps, then move the last 350 ns by 10% (a few nA)
+    wave = read_wave(CASES / "macro_wave.txt")
+    column = wave.names.index("i(vmacro)")
+    wave.data[:, column] *= 1e-3
+    late = (wave.time >= 600e-9) & (wave.time <= 950e-9)
+    wave.data[late, column] *= 1.1
+    write_wave(tmp_path / "macro_wave.txt", wave)
+    result = figures(run_post(folder=tmp_path))
+    print(result)
+    assert result["sleep_ua"] < 0.1
