@@ -1,10 +1,6 @@
 """Whole macro measurement tests."""
 
-import os
-import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +8,8 @@ import pytest
 
 from regfile.macro_post import sleep_current, wake_time
 from regfile.waves import read_wave
+
+from posts import fails, figures, run_module
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "macro"
@@ -28,23 +26,8 @@ KNOWN = {
 
 
 def run_post(folder=CASES, expect=CASES / "macro_expect.csv", windows=CASES / "macro_windows.csv"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_CORNER="tt",
-               SIGNOFF_TEMP="27", SIGNOFF_SEED="1", MACRO_EXPECT=str(expect), MACRO_WINDOWS=str(windows))
-    return subprocess.run([sys.executable, "-m", "regfile.macro_post"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+    return run_module("macro_post", folder, VDD, MACRO_EXPECT=expect, MACRO_WINDOWS=windows)
 
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
-
-
-def fails(result, reason):
-    assert result.returncode == 1
-    assert result.stdout == "" or " = " not in result.stdout
-    assert len(result.stderr.splitlines()) == 1
-    assert re.search(reason, result.stderr), result.stderr
 
 
 def write_windows(path, rows):

@@ -1,9 +1,5 @@
 """Write time tests."""
 
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -11,22 +7,16 @@ import pytest
 from regfile.waves import read_wave
 from regfile.write_post import read_cases, write_time
 
+from posts import fails, figures, run_module
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "write"
 VDD = 1.8
 
 
 def run_post(cases, folder=CASES, vdd=VDD):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER="tt",
-               SIGNOFF_TEMP="27", SIGNOFF_SEED="1", WRITE_CASES=str(cases))
-    return subprocess.run([sys.executable, "-m", "regfile.write_post"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+    return run_module("write_post", folder, vdd, WRITE_CASES=cases)
 
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
 
 
 def write_cases(path, rows):
@@ -81,10 +71,7 @@ def test_late_and_missing_flips_fail():
 ])
 def test_bad_case_fails(tmp_path, row, reason):
     result = run_post(write_cases(tmp_path / "cases.csv", [row]))
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
-    assert re.search(reason, result.stderr)
+    fails(result, reason)
 
 
 def test_missing_files_fail(tmp_path):
