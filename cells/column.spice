@@ -9,7 +9,7 @@ XPRE RBL PCH_N VDDP VDDP sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 * holds against two singly-cut stacks and neighbour coupling at ff_hot.
 XKEEP RBL SO VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* skewed sense, trip near 0.6 VDD so a shallow discharge reads
+* skewed sense, strong pull-up for a high trip, so a shallow discharge reads
 XSN SO RBL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP SO RBL VDDP VDDP sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

@@ -33,6 +33,21 @@ make check
 
 `make check` is what `.ci/run` calls, with `-j` sized so that the whole-macro runs fit in memory. To work on one bench at one corner, run `signoff sim signoff/regfile.toml read --corner ss_cold` (benches: read, write, macro, hnm, sequencer, sequencer_flow).
 
+## Cost of the benches
+
+Each bench's set-up time, run time and memory were measured on its first run at tt on this machine (8 cores, 23 GB), one ngspice thread a run. CI gives `signoff run` a `-j` of the available memory divided by 5 GB, which keeps four whole-macro runs within memory.
+
+| bench | devices | set-up | one run at tt | peak memory | runs in CI |
+|---|---|---|---|---|---|
+| read | about 3,000 | 31 s | 142 s | 2.7 GB | 5 corners x 2 temperatures |
+| write | about 3,000 | 31 s | about 120 s | 2.7 GB | 5 corners x 2 temperatures |
+| macro | about 5,400 | about 90 s | MACRO_TIME | 3.8 GB | 5 corners |
+| hnm | 10 | under 1 s | under 1 s | small | 30 samples at ss_cold |
+| sequencer | | | about 2 s | small | once |
+| sequencer_flow | 13 cells | | 119 s | small | once |
+
+The read figure comes from `ngspice -b` on the read bench's tt deck with `rusage all`, and the write and macro figures from `/usr/bin/time -v` around `signoff sim ... --corner tt`.
+
 ## Layout of the project
 
 | folder | contents |
