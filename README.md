@@ -14,9 +14,37 @@ vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130, with
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff sim signoff/regfile.toml BENCH --corner CORNER` on this machine, as named in each row. The last column gives the specification's limit.
+Every figure below was made by the CI run of 2026-12-20 (`.ci/run`, which calls `signoff run signoff/regfile.toml`) on a clean clone of commit 7e88832. Every block is still its schematic, with estimated wire loads, because the tile is not drawn yet. The verdict of that run was SIGNOFF OPEN, with the model row as its only open item.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| read access, CLK pin to valid data on both ports, 20 fF | at most 4.5 ns (stretch 3.5 ns) | 2.129 ns | ss_cold, -40 C | met, stretch met |
+| write complete from write wordline rise | at most 3 ns | 0.229 ns | ss_cold, 100 C | met |
+| power, two reads and one write of random data a cycle at 100 MHz | at most 2 mW | 0.946 mW | tt | met |
+| function, checkerboard and inverse to every word, both ports every cycle | 0 bit errors | 0 | every corner | met |
+| ready after SLEEP falls, from VDDP at 0 V and after sleep | at most 20 ns | 9.99 ns | sf_hot | met |
+| read launched on the ready edge | 0 bit errors | 0 | every corner | met |
+| retention, every word on both ports after sleep with CLK stopped | 0 bit errors | 0 | every corner | met |
+| sleep current, VDDP settled | at most 10 uA (stretch 2 uA) | 1.724 uA | ff_hot | met, stretch met |
+| hold noise margin, mean minus 3 sigma of 30 samples | at least 300 mV | 598.95 mV | ss_cold | met |
+| model read access against the transistors | within 10% | not measured | | open, no model yet |
+| sequencer cocotb bench | 0 failures | 0 | RTL | met |
+| sequencer reset test in Icarus | 0 unknown outputs | 0 | RTL | met |
+| routed sequencer setup slack, slow corner, 5% derate | at least 0 ns | 0.251 ns | ss_n40C_1v60 | met |
+| routed sequencer hold slack, fast corner, 5% derate | at least 0 ns | 0.253 ns | ff_n40C_1v95 | met |
+| routed sequencer violations | 0 | 0 | | met |
+
+The whole-macro bench gave these figures at each corner in the same run. Only the power at tt and the sleep current at ff_hot are rows of the specification.
+
+| corner | errors | wake errors | retention errors | power (mW) | sleep (uA) | ready (ns) | inrush peak (mA) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0 | 0 | 0 | 0.946 | 0.008 | 9.97 | 9.4 |
+| ss_cold, 1.62 V, -40 C | 0 | 0 | 0 | 0.736 | 0.002 | 9.97 | 6.1 |
+| ff_hot, 1.98 V, 100 C | 0 | 0 | 0 | 1.286 | 1.724 | 9.99 | 59.4 |
+| sf_hot, 1.62 V, 100 C | 0 | 0 | 0 | 0.767 | 0.028 | 9.99 | 29.0 |
+| fs_hot, 1.62 V, 100 C | 0 | 0 | 0 | 0.820 | 2.083 | 9.96 | 35.3 |
+
+Read access over the corners, both temperature ends each, in ns: tt 1.34 and 1.40, ss_cold 2.13 and 2.11, ff_hot 0.96 and 1.05, sf_hot 1.74 and 1.66, fs_hot 1.70 and 1.73 (at -40 C and 100 C). The read on the ready edge is the slowest of each run, because RCLK waits for ISO to fall.
 
 ## Tools
 
@@ -35,18 +63,18 @@ make check
 
 ## Cost of the benches
 
-Each bench's set-up time, run time and memory were measured on its first run at tt on this machine (8 cores, 23 GB), one ngspice thread a run. CI gives `signoff run` a `-j` of the available memory divided by 5 GB, which keeps four whole-macro runs within memory.
+Each bench's set-up time, run time and memory were measured on its first run at tt on this machine (8 cores, 23 GB), one ngspice thread a run. CI gives `signoff run` a `-j` of the available memory divided by 4.5 GB, which lets the five whole-macro runs (3.8 GB each at their peak) go together on a 24 GB machine.
 
 | bench | devices | set-up | one run at tt | peak memory | runs in CI |
 |---|---|---|---|---|---|
 | read | about 3,000 | 31 s | 142 s | 2.7 GB | 5 corners x 2 temperatures |
 | write | about 3,000 | 31 s | about 120 s | 2.7 GB | 5 corners x 2 temperatures |
-| macro | about 5,400 | about 90 s | MACRO_TIME | 3.8 GB | 5 corners |
+| macro | about 5,400 | about 90 s | 29 to 40 min | 3.8 GB | 5 corners |
 | hnm | 10 | under 1 s | under 1 s | small | 30 samples at ss_cold |
 | sequencer | | | about 2 s | small | once |
 | sequencer_flow | 13 cells | | 119 s | small | once |
 
-The read figure comes from `ngspice -b` on the read bench's tt deck with `rusage all`, and the write and macro figures from `/usr/bin/time -v` around `signoff sim ... --corner tt`.
+The read figure comes from `ngspice -b` on the read bench's tt deck with `rusage all`, and the write figure from `/usr/bin/time -v` around `signoff sim ... --corner tt`. The macro's run times are those of the CI run above, 29 minutes alone (fs_hot) and 34 to 40 minutes four at a time, and its memory is the peak that `/usr/bin/time -v` saw. The whole CI run took 75 minutes on 8 cores with `-j 4`.
 
 ## Layout of the project
 
