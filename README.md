@@ -1,6 +1,6 @@
 # vilgate regfile
 
-vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130, with two read ports (A and B) and one write port, for the integer pipeline of a duty-cycled RISC-V processor at 100 MHz. Its 10T storage cell has two single-ended nfet_01v8_lvt read stacks that end on a footer shared by the row, and the footer is on only while a port reads that row. Every read-bitline leakage path through an unread row therefore has two devices off. Between bursts the periphery sleeps behind a two-segment PMOS header while the array stays on VDD and keeps its contents, and the macro is back at full speed within two clock edges.
+vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130, with two read ports (A and B) and one write port, for the integer pipeline of a duty-cycled RISC-V processor at 100 MHz. Its 10T storage cell has two single-ended nfet_01v8_lvt read stacks that end on a footer shared by the row, and the footer is on only while a port reads that row. Every read-bitline leakage path through an unread row therefore has two devices off while the other port's bitlines are high, and the keeper is sized for the case where the other port discharges them. Between bursts the periphery sleeps behind a two-segment PMOS header while the array stays on VDD and keeps its contents, and the macro is back at full speed within two clock edges.
 
 ```
  SLEEP, RST_N ──► sequencer (VDD) ──► SEG1_N, SEG2_N ──► header ──► VDDP (26.8 pF decoupling)
@@ -44,11 +44,11 @@ The whole-macro bench gave these figures at each corner in the same run. Only th
 | sf_hot, 1.62 V, 100 C | 0 | 0 | 0 | 0.767 | 0.028 | 9.99 | 29.0 |
 | fs_hot, 1.62 V, 100 C | 0 | 0 | 0 | 0.820 | 2.083 | 9.96 | 35.3 |
 
-Read access over the corners, both temperature ends each, in ns: tt 1.34 and 1.40, ss_cold 2.13 and 2.11, ff_hot 0.96 and 1.05, sf_hot 1.74 and 1.66, fs_hot 1.70 and 1.73 (at -40 C and 100 C). The read on the ready edge is the slowest of each run, because RCLK waits for ISO to fall.
+Read access over the corners, both temperature ends each, in ns: tt 1.34 and 1.40, ss_cold 2.13 and 2.11, ff_hot 0.96 and 1.05, sf_hot 1.74 and 1.66, fs_hot 1.70 and 1.73 (at -40 C and 100 C). At tt and ss_cold the read on the ready edge sets the figure, because RCLK waits there for ISO to fall: in `signoff sim` runs before and after that read was timed, access rose from 1.08 to 1.40 ns at tt and from 1.65 to 2.13 ns at ss_cold.
 
 ## Tools
 
-The project needs `signoff`, the group's installed sign-off command (`signoff help`). It runs every bench of signoff/regfile.toml at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which CI prints. The rest comes with the machine: ngspice, Yosys, Icarus Verilog, OpenROAD's flow, Magic and netgen, and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, pytest, cocotb) come from PyPI.
+The project needs `signoff`, the project's installed sign-off command (`signoff help`). It runs every bench of signoff/regfile.toml at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which CI prints. The rest comes with the machine: ngspice, Yosys, Icarus Verilog, OpenROAD's flow, Magic and netgen, and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, pytest, cocotb) come from PyPI.
 
 ## Use
 
