@@ -63,7 +63,7 @@ make check
 
 ## Cost of the benches
 
-Each bench's set-up time, run time and memory were measured on its first run at tt on this machine (8 cores, 23 GB), one ngspice thread a run. CI gives `signoff run` a `-j` of the available memory divided by 4.5 GB, which lets the five whole-macro runs (3.8 GB each at their peak) go together on a 24 GB machine.
+Each bench's set-up time, run time and memory were measured on its first run at tt on this machine (8 cores, 23 GB), one ngspice thread a run. CI gives `signoff run` a `-j` of the available memory divided by 5 GB, which keeps four whole-macro runs (3.8 GB each at their peak) within memory, so the fifth corner waits for a free slot.
 
 | bench | devices | set-up | one run at tt | peak memory | runs in CI |
 |---|---|---|---|---|---|
