@@ -54,9 +54,10 @@ or run that covers the case, and says so plainly where nothing covers it yet.
      - A small SEG1 left VDDP near 0.3 V at the ready edge.
      - serious
      - SEG1 is sized for the ramp and its gate is slewed by a weak always-on driver. With
-       high-Vt devices at ss_cold this takes 840 um (about 7 ohm), not the 100 um first
-       estimated.
-     - header sizing runs (ramp 3.37 ns at ss_cold), macro bench cold wake
+       high-Vt devices at ss_cold this took 840 um (about 7 ohm) in the header's sizing runs
+       (scratch benches, not committed), not the 100 um first estimated.
+     - macro bench cold wake at every corner (``ready_ns``, ``wake_errors``). The 3.37 ns
+       ramp at ss_cold comes from the uncommitted sizing runs.
    * - DR7
      - Sleep current was read before VDDP settled.
      - major
@@ -153,7 +154,8 @@ was given only the specification and that page, and worked cases through it with
      - Array leakage estimated at 10 to 32 uA at ff_hot from 90 nA/um, over the 10 uA limit.
      - serious as reported
      - None. A one-cell transient in sleep conditions (bitlines and wordlines at 0 V, VGND
-       floating) leaks 6.6 nA at ff_hot, 1.7 uA for the array.
+       floating, a scratch deck that is not committed) leaked 6.6 nA at ff_hot. The macro bench
+       measured 1.72 uA for the whole macro at ff_hot in the CI run of 7e88832.
      - macro bench ``sleep_ua`` at ff_hot
    * - R5
      - The ramp figure seemed to leave the 26.8 pF decoupling out of VDDP's load.

@@ -35,7 +35,7 @@ RST_N, an asynchronous active-low reset on VDD, puts the sequencer in the sleep 
 | segment 2 | pfet_01v8_hvt | 80 x 7/0.15 um |
 | decoupling | nfet_01v8 MOS capacitor | 160 x 5/4 um, 26.8 pF |
 
-High-Vt segments leak about 20 pA/um at ff_hot against 90 nA/um for the standard device. Segment 1 brings VDDP from 0 V to 95% in 3.37 ns at ss_cold, measured from SEG1_N, with its own 26.8 pF of decoupling, 12 pF of periphery and 5 mA of short-circuit current on VDDP.
+The header was sized with scratch benches of its own, which are not committed (an ideal capacitor and current source stood in for the periphery there). In those runs high-Vt segments leaked about 20 pA/um at ff_hot against 90 nA/um for the standard device, and segment 1 brought VDDP from 0 V to 95% in 3.37 ns at ss_cold, measured from SEG1_N, with its own 26.8 pF of decoupling, 12 pF of periphery and 5 mA of short-circuit current on VDDP.
 
 ## Benches
 
@@ -57,5 +57,5 @@ The output latches open two stages after each rising edge while the bitlines are
 | every wordline, FEN and output driver has ISO as a logic input | ISO gates RCLK and WCLK, and each output NOR | same logic with 96 fewer gates |
 | WE register cleared while ISO is high | WE register loads freely, write clock gated by ISO | a write on the ready edge was lost |
 | latches close on an early tap with delay on the inputs | CKLB straight from the pin, slow input inverters | the early tap closed 0.5 ns after the pin and the address raced through at tt |
-| SEG1 over 100 um | SEG1 840 um of high-Vt device | the ramp at ss_cold with 39 pF needs about 7 ohm |
+| SEG1 over 100 um | SEG1 840 um of high-Vt device | the ramp at ss_cold with 39 pF needed about 7 ohm in the header's sizing runs |
 | read bench of about 1,500 transistors, write bench of about 800 | about 3,000 each, with the whole periphery | one harness serves all three transient benches |

@@ -18,7 +18,7 @@ The first whole-core run spent about 7 minutes in ngspice's set-up. 2,560 transi
 A 30 ns run of the core spent 440 s of its 524 s in the operating point, in gmin stepping through the 512 preset storage nodes. The benches now start with `uic` from their `.ic` values, which is also the power-up that the cold wake needs, and use KLU, which factors the matrix about 15 times faster than the default solver.
 
 ## Read address raced through the latch at tt
-The first core run read mostly 0xFFFF. The latch clock CKLB was two heavily loaded stages behind the pin, and the latch closed about 0.5 ns after the CLK pin, while a kit flop on the same clock changed the address 0.35 ns after it. The new address passed, the old row's wordline rose for 0.3 ns, and its discharged bitline could not be restored, because the keeper had already turned off. CKLB now comes straight from the pin through `inv_8`, CKL from the first stage, and every latch and register has a slow input inverter (`inv_slow`). The read bench then read every bit right, with an access of 1.09 ns at tt.
+The first core run read mostly 0xFFFF. The latch clock CKLB was two heavily loaded stages behind the pin, and the latch closed about 0.5 ns after the CLK pin, while a kit flop on the same clock changed the address 0.35 ns after it. The new address passed, the old row's wordline rose for 0.3 ns, and its discharged bitline could not be restored, because the keeper had already turned off. CKLB now comes straight from the pin through `inv_8`, CKL from the first stage, and every latch and register has a slow input inverter (`inv_slow`). The read bench then read every bit right. Its figure of 1.09 ns at tt came from the array with the broken supply described below and is not used.
 
 ## Preset cells held a 1 at 1.6 V
 In the first write bench every write failed, and every stored 1 sat at 1.61 V. Under `uic` the macro's VDD node, behind the bench's 0.5 ohm source resistor, started at 0 V while the preset storage nodes started at 1.8 V, so each pull-up's drain junction was forward-biased for the first picoseconds. The harness now gives VDD an initial condition at the supply value.
