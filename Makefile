@@ -5,12 +5,12 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all deps netlist stimulus macro test check clean
+.PHONY: all deps netlist layout tile-png stimulus macro test check crossings clean
 
 all: macro
 
 # tools and packages; the EDA tools come with the machine, Python packages from PyPI
-TOOLS := ngspice yosys iverilog vvp openroad magic netgen signoff
+TOOLS := ngspice yosys iverilog vvp openroad magic netgen klayout signoff
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@command -v pip3 >/dev/null || { apt-get update -qq && apt-get install -y -qq python3-pip; }
@@ -18,18 +18,27 @@ deps:
 
 include mk/sequencer.mk
 
-# what the benches include
-netlist: sequencer-netlist
+# what the benches include: the sequencer's gate netlist and the drawn tile
+netlist: sequencer-netlist layout
+
+# drawn tile and its picture for the README
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tile.tcl
+
+tile-png: layout
+	klayout -zz -r layout/tile_png.py
 
 # regenerate the committed bench stimulus
 stimulus:
 	$(PYTHON) -m regfile.stimulus --bench macro
+	$(PYTHON) -m regfile.stimulus --bench sleep
 	$(PYTHON) -m regfile.stimulus --bench read
 	$(PYTHON) -m regfile.stimulus --bench write
 
-# whole macro at one corner
+# whole macro at one corner, at work and through its sleeps
 macro: deps netlist
 	$(SIGNOFF) sim signoff/regfile.toml macro --corner $(CORNER)
+	$(SIGNOFF) sim signoff/regfile.toml sleep --corner $(CORNER)
 
 # measurement and generator tests
 test: deps
@@ -45,6 +54,29 @@ check: deps netlist test
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowvdd ff_hot_highrc
+CROSSING_BENCHES := read write column hnm sleepclk
+SLEEP_CORNERS := tt_hot_highvdd ss_hot_highvdd sf_hot_highvdd fs_hot_highvdd
+crossings: deps netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
+	    grep -E "^$$bench " build/crossings/$$bench.$$corner.log || echo "$$bench at $$corner: no figures, see build/crossings/$$bench.$$corner.log"; \
+	  done; \
+	  echo "== tile_read at $$corner"; \
+	  $(SIGNOFF) sim crossings/tile.toml tile_read --corner $$corner > build/crossings/tile_read.$$corner.log 2>&1; \
+	  grep -E "^tile_read " build/crossings/tile_read.$$corner.log || echo "tile_read at $$corner: no figures"; \
+	done
+	@for corner in $(SLEEP_CORNERS); do \
+	  echo "== sleep at $$corner"; \
+	  $(SIGNOFF) sim crossings/crossings.toml sleep --corner $$corner > build/crossings/sleep.$$corner.log 2>&1; \
+	  grep -E "^sleep " build/crossings/sleep.$$corner.log || echo "sleep at $$corner: no figures"; \
+	done
 
 clean:
 	rm -rf build

@@ -12,37 +12,39 @@ Vbench vddb 0 {vdd}
 Rclk clk_src clk_in 100
 Xclkbuf clk_in 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_8
 
-* inputs launched from kit flops on the same clock
-Xf_ra0 clk ra0_d 0 0 vddb vddb ra0 sky130_fd_sc_hd__dfxtp_1
-Xf_ra1 clk ra1_d 0 0 vddb vddb ra1 sky130_fd_sc_hd__dfxtp_1
-Xf_ra2 clk ra2_d 0 0 vddb vddb ra2 sky130_fd_sc_hd__dfxtp_1
-Xf_ra3 clk ra3_d 0 0 vddb vddb ra3 sky130_fd_sc_hd__dfxtp_1
-Xf_rb0 clk rb0_d 0 0 vddb vddb rb0 sky130_fd_sc_hd__dfxtp_1
-Xf_rb1 clk rb1_d 0 0 vddb vddb rb1 sky130_fd_sc_hd__dfxtp_1
-Xf_rb2 clk rb2_d 0 0 vddb vddb rb2 sky130_fd_sc_hd__dfxtp_1
-Xf_rb3 clk rb3_d 0 0 vddb vddb rb3 sky130_fd_sc_hd__dfxtp_1
-Xf_wa0 clk wa0_d 0 0 vddb vddb wa0 sky130_fd_sc_hd__dfxtp_1
-Xf_wa1 clk wa1_d 0 0 vddb vddb wa1 sky130_fd_sc_hd__dfxtp_1
-Xf_wa2 clk wa2_d 0 0 vddb vddb wa2 sky130_fd_sc_hd__dfxtp_1
-Xf_wa3 clk wa3_d 0 0 vddb vddb wa3 sky130_fd_sc_hd__dfxtp_1
-Xf_we clk we_d 0 0 vddb vddb we sky130_fd_sc_hd__dfxtp_1
-Xf_d0 clk d0_d 0 0 vddb vddb d0 sky130_fd_sc_hd__dfxtp_1
-Xf_d1 clk d1_d 0 0 vddb vddb d1 sky130_fd_sc_hd__dfxtp_1
-Xf_d2 clk d2_d 0 0 vddb vddb d2 sky130_fd_sc_hd__dfxtp_1
-Xf_d3 clk d3_d 0 0 vddb vddb d3 sky130_fd_sc_hd__dfxtp_1
-Xf_d4 clk d4_d 0 0 vddb vddb d4 sky130_fd_sc_hd__dfxtp_1
-Xf_d5 clk d5_d 0 0 vddb vddb d5 sky130_fd_sc_hd__dfxtp_1
-Xf_d6 clk d6_d 0 0 vddb vddb d6 sky130_fd_sc_hd__dfxtp_1
-Xf_d7 clk d7_d 0 0 vddb vddb d7 sky130_fd_sc_hd__dfxtp_1
-Xf_d8 clk d8_d 0 0 vddb vddb d8 sky130_fd_sc_hd__dfxtp_1
-Xf_d9 clk d9_d 0 0 vddb vddb d9 sky130_fd_sc_hd__dfxtp_1
-Xf_d10 clk d10_d 0 0 vddb vddb d10 sky130_fd_sc_hd__dfxtp_1
-Xf_d11 clk d11_d 0 0 vddb vddb d11 sky130_fd_sc_hd__dfxtp_1
-Xf_d12 clk d12_d 0 0 vddb vddb d12 sky130_fd_sc_hd__dfxtp_1
-Xf_d13 clk d13_d 0 0 vddb vddb d13 sky130_fd_sc_hd__dfxtp_1
-Xf_d14 clk d14_d 0 0 vddb vddb d14 sky130_fd_sc_hd__dfxtp_1
-Xf_d15 clk d15_d 0 0 vddb vddb d15 sky130_fd_sc_hd__dfxtp_1
-Xf_sleep clk sleep_d 0 0 vddb vddb sleep sky130_fd_sc_hd__dfxtp_1
+* inputs from kit buffers, changing just after each rising edge
+* Flops would add 600 devices that switch at every edge, and the hold race they check is
+* simulated by the read and write benches.
+Xb_ra0 ra0_d 0 0 vddb vddb ra0 sky130_fd_sc_hd__buf_1
+Xb_ra1 ra1_d 0 0 vddb vddb ra1 sky130_fd_sc_hd__buf_1
+Xb_ra2 ra2_d 0 0 vddb vddb ra2 sky130_fd_sc_hd__buf_1
+Xb_ra3 ra3_d 0 0 vddb vddb ra3 sky130_fd_sc_hd__buf_1
+Xb_rb0 rb0_d 0 0 vddb vddb rb0 sky130_fd_sc_hd__buf_1
+Xb_rb1 rb1_d 0 0 vddb vddb rb1 sky130_fd_sc_hd__buf_1
+Xb_rb2 rb2_d 0 0 vddb vddb rb2 sky130_fd_sc_hd__buf_1
+Xb_rb3 rb3_d 0 0 vddb vddb rb3 sky130_fd_sc_hd__buf_1
+Xb_wa0 wa0_d 0 0 vddb vddb wa0 sky130_fd_sc_hd__buf_1
+Xb_wa1 wa1_d 0 0 vddb vddb wa1 sky130_fd_sc_hd__buf_1
+Xb_wa2 wa2_d 0 0 vddb vddb wa2 sky130_fd_sc_hd__buf_1
+Xb_wa3 wa3_d 0 0 vddb vddb wa3 sky130_fd_sc_hd__buf_1
+Xb_we we_d 0 0 vddb vddb we sky130_fd_sc_hd__buf_1
+Xb_d0 d0_d 0 0 vddb vddb d0 sky130_fd_sc_hd__buf_1
+Xb_d1 d1_d 0 0 vddb vddb d1 sky130_fd_sc_hd__buf_1
+Xb_d2 d2_d 0 0 vddb vddb d2 sky130_fd_sc_hd__buf_1
+Xb_d3 d3_d 0 0 vddb vddb d3 sky130_fd_sc_hd__buf_1
+Xb_d4 d4_d 0 0 vddb vddb d4 sky130_fd_sc_hd__buf_1
+Xb_d5 d5_d 0 0 vddb vddb d5 sky130_fd_sc_hd__buf_1
+Xb_d6 d6_d 0 0 vddb vddb d6 sky130_fd_sc_hd__buf_1
+Xb_d7 d7_d 0 0 vddb vddb d7 sky130_fd_sc_hd__buf_1
+Xb_d8 d8_d 0 0 vddb vddb d8 sky130_fd_sc_hd__buf_1
+Xb_d9 d9_d 0 0 vddb vddb d9 sky130_fd_sc_hd__buf_1
+Xb_d10 d10_d 0 0 vddb vddb d10 sky130_fd_sc_hd__buf_1
+Xb_d11 d11_d 0 0 vddb vddb d11 sky130_fd_sc_hd__buf_1
+Xb_d12 d12_d 0 0 vddb vddb d12 sky130_fd_sc_hd__buf_1
+Xb_d13 d13_d 0 0 vddb vddb d13 sky130_fd_sc_hd__buf_1
+Xb_d14 d14_d 0 0 vddb vddb d14 sky130_fd_sc_hd__buf_1
+Xb_d15 d15_d 0 0 vddb vddb d15 sky130_fd_sc_hd__buf_1
+Xb_sleep sleep_d 0 0 vddb vddb sleep sky130_fd_sc_hd__buf_1
 
 * asynchronous reset through a kit buffer, released after the first falling edge
 Vrst rst_src 0 PWL(0 0 7n 0 7.1n {vdd})
@@ -101,6 +103,15 @@ Cqb15 qb15 0 20f
 * VDD starts at its supply value. Behind the source resistor it would start at 0 V under uic,
 * forward-bias every preset cell's pull-up drain, and leave a 1 at about 1.6 V.
 .ic v(vpwr)={vdd} v(xdut.vddp)=0
+
+* header off and isolation on, as reset leaves them
+* Under uic a gate node left at 0 V would turn both segments on at t = 0 and charge VDDP
+* before the first wake, so the sequencer's outputs, the segment gate drivers and the ISO
+* buffers start at their reset values.
+.ic v(xdut.seg1_n)={vdd} v(xdut.seg2_n)={vdd} v(xdut.iso_seq)={vdd} v(ready)=0
+.ic v(xdut.xhdr.g1b)=0 v(xdut.xhdr.g1)={vdd} v(xdut.xhdr.g2b)=0 v(xdut.xhdr.g2)={vdd}
+.ic v(xdut.xhdr.isob)=0 v(xdut.iso)={vdd} v(xdut.ison)=0
+
 .ic v(xdut.xcore.xreg.xfwe.s)=0.3 v(xdut.xcore.xreg.xfwe.sb)=0
 .ic v(xdut.xcore.xreg.xfwe.m)=0 v(xdut.xcore.xreg.xfwe.m2)=0.3
 .ic v(xdut.xcore.xca0.x)=0.3 v(xdut.xcore.xca0.xb)=0

@@ -1,15 +1,15 @@
-read bench, access from the CLK pin with the far tile at the end of the read column
-.include netlist/array_far.spice
-.include benches/harness.spice
+read bench, access and output hold from the CLK pin with the far tile at the end of the read column
+.include benches/harness_read.spice
 .include benches/read_stim.spice
 
 .tran 0.02n {tstop} 0 0.5n uic
 
 .control
-save v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
+save v(clk) v(ready) v(vddp) v(qa12) v(qa13) v(qa14) v(qa15) v(qb12) v(qb13) v(qb14) v(qb15)
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata read_wave.txt v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
+wrdata read_wave.txt v(clk) v(ready) v(vddp) v(qa12) v(qa13) v(qa14) v(qa15) v(qb12) v(qb13) v(qb14) v(qb15)
 .endc
 .end

@@ -1,48 +1,5 @@
 * decoder
 
-* one row's drivers
-.subckt dec_row PLA PHA PLB PHB PLW PHW RCLK WCLK ISO RWLA RWLB FEN WWL VDDP VSS
-* clocked row selects, active low
-XSA PLA PHA RCLK SELA_N VDDP VSS nand3_2
-XSB PLB PHB RCLK SELB_N VDDP VSS nand3_2
-XSW PLW PHW WCLK SELW_N VDDP VSS nand3_2
-
-* wordline drivers
-* about 25 fF of access gates and wire on a read wordline
-XDA SELA_N RWLA VDDP VSS inv_3
-XDB SELB_N RWLB VDDP VSS inv_3
-* 32 write-pair gates and wire, about 40 fF
-XDW SELW_N WWL VDDP VSS inv_4
-
-* footer enable, on while either port reads the row
-* four 3 um footer gates and wire, about 25 fF
-XFEN SELA_N SELB_N FEN VDDP VSS nand2_2
-
-* holders on VDD, so the lines stay low while VDDP is down
-XHRWLA RWLA ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHRWLB RWLB ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHFEN FEN ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHWWL WWL ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* local wire
-CSELA_N SELA_N VSS 1f
-CSELB_N SELB_N VSS 1f
-CSELW_N SELW_N VSS 1f
-.ends
-
-* 2-to-4 predecode of one address pair, with an extra enable
-.subckt dec_pre A0 A0B A1 A1B EN P0 P1 P2 P3 VDDP VSS
-* four row gates and 10 um of wire on each output, about 15 fF
-XN0 A0B A1B EN P0_N VDDP VSS nand3_1
-XI0 P0_N P0 VDDP VSS inv_2
-XN1 A0 A1B EN P1_N VDDP VSS nand3_1
-XI1 P1_N P1 VDDP VSS inv_2
-XN2 A0B A1 EN P2_N VDDP VSS nand3_1
-XI2 P2_N P2 VDDP VSS inv_2
-XN3 A0 A1 EN P3_N VDDP VSS nand3_1
-XI3 P3_N P3 VDDP VSS inv_2
-.ends
-
 .subckt decoder RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B RB0 RB0B RB1 RB1B RB2 RB2B RB3 RB3B WA0 WA0B WA1 WA1B WA2 WA2B WA3 WA3B WE RCLK WCLK ISO
 + RWLA0 RWLA1 RWLA2 RWLA3 RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14 RWLA15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15

@@ -1,34 +1,5 @@
 * registers
 
-* read address latch, transparent while CLK is low
-.subckt rlatch D Q QB CKL CKLB VDDP VSS
-* slow input stage, the delay that holds the address past the closing clock
-XIN D DN VDDP VSS inv_slow
-XTG DN X CKLB CKL VDDP VSS tgate
-XST X Q VDDP VSS inv_2
-XFB Q X CKL CKLB VDDP VSS cinv
-XOB Q QB VDDP VSS inv_2
-CX X VSS 0.5f
-.ends
-
-* write register, loads on the rising edge
-.subckt wflop D Q QN CKL CKLB VDDP VSS
-* slow input stage for the hold time
-XIN D DN VDDP VSS inv_slow
-XTM DN M CKLB CKL VDDP VSS tgate
-XMI M M2 VDDP VSS inv_1
-XMF M2 M CKL CKLB VDDP VSS cinv
-XTS M2 S CKL CKLB VDDP VSS tgate
-XSI S SB VDDP VSS inv_1
-XSF SB S CKLB CKL VDDP VSS cinv
-* slow outputs
-* L = 0.8 um delays new data and address until the previous write wordline has fallen.
-XQ SB Q VDDP VSS inv_slow
-XQN Q QN VDDP VSS inv_slow
-CM M VSS 0.5f
-CS S VSS 0.5f
-.ends
-
 .subckt registers RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WA0 WA1 WA2 WA3 WE
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + CKL CKLB

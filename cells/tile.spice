@@ -17,37 +17,4 @@ XC1_3 WWL1 WBL3 WBLB3 RWLA1 RBLA3 RWLB1 RBLB3 VGND1 VPWR VSS bitcell
 XF0 VGND0 FEN0 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XF1 VGND1 FEN1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wire loads
-* Estimated for a 3.2 um by 3.0 um cell at 0.2 fF/um: 2.6 fF a row line across the tile, 1.2 fF a bitline.
-CWWL0 WWL0 VSS 2.6f
-CWWL1 WWL1 VSS 2.6f
-CRWLA0 RWLA0 VSS 2.6f
-CRWLA1 RWLA1 VSS 2.6f
-CRWLB0 RWLB0 VSS 2.6f
-CRWLB1 RWLB1 VSS 2.6f
-CFEN0 FEN0 VSS 2.6f
-CFEN1 FEN1 VSS 2.6f
-CVGND0 VGND0 VSS 2.6f
-CVGND1 VGND1 VSS 2.6f
-CWBL0 WBL0 VSS 1.2f
-CWBL1 WBL1 VSS 1.2f
-CWBL2 WBL2 VSS 1.2f
-CWBL3 WBL3 VSS 1.2f
-CWBLB0 WBLB0 VSS 1.2f
-CWBLB1 WBLB1 VSS 1.2f
-CWBLB2 WBLB2 VSS 1.2f
-CWBLB3 WBLB3 VSS 1.2f
-CRBLA0 RBLA0 VSS 1.2f
-CRBLA1 RBLA1 VSS 1.2f
-CRBLA2 RBLA2 VSS 1.2f
-CRBLA3 RBLA3 VSS 1.2f
-CRBLB0 RBLB0 VSS 1.2f
-CRBLB1 RBLB1 VSS 1.2f
-CRBLB2 RBLB2 VSS 1.2f
-CRBLB3 RBLB3 VSS 1.2f
-* coupling between the two read bitlines of a bit, side by side over two cells
-CK0 RBLA0 RBLB0 0.4f
-CK1 RBLA1 RBLB1 0.4f
-CK2 RBLA2 RBLB2 0.4f
-CK3 RBLA3 RBLB3 0.4f
 .ends

@@ -1,4 +1,4 @@
-"""Read access time."""
+"""Read access time and output hold."""
 
 import os
 
@@ -6,6 +6,7 @@ from regfile.waves import (MeasureError, clock_edges, crossings, edge_near, env_
                            field_int, main, read_table, read_wave, run_file, value_at)
 
 SAMPLE_DELAY = 4.5e-9
+HOLD_SHARE = 0.1
 
 
 def output_name(port, bit):
@@ -52,6 +53,43 @@ def access(wave, case, edges, vdd):
     return (times[-1] - edge if len(times) else 0.0), False
 
 
+def ready_edge(wave, edges, vdd):
+    """The rising edge of CLK that raised READY.
+
+    READY can glitch while the supplies come up, so only a rise after the first
+    clock edge counts."""
+    if len(edges) == 0:
+        raise MeasureError("v(clk) has no rising crossing")
+    rises = crossings(wave.time, wave["v(ready)"], vdd / 2, "rise")
+    rises = rises[rises > edges[0]]
+    if len(rises) == 0:
+        raise MeasureError("v(ready) never rises after the first clock edge")
+    return float(edges[edges < rises[0]][-1])
+
+
+def output_hold(wave, names, edges, ready, vdd):
+    """Least time from a rising edge after the ready edge to an output moving 10% of the supply.
+
+    Each output's level at the edge is its previous level. An edge at which no
+    output moves before the next edge gives no time."""
+    time = wave.time
+    least = None
+    later = [float(edge) for edge in edges if edge > ready]
+    for name in names:
+        output = wave[name]
+        for index, edge in enumerate(later):
+            end = later[index + 1] if index + 1 < len(later) else float(time[-1])
+            level = value_at(time, output, edge)
+            for target, direction in ((level - HOLD_SHARE * vdd, "fall"), (level + HOLD_SHARE * vdd, "rise")):
+                times = crossings(time, output, target, direction)
+                times = times[(times > edge) & (times <= end)]
+                if len(times) and (least is None or times[0] - edge < least):
+                    least = float(times[0] - edge)
+    if least is None:
+        raise MeasureError(f"no output moves after the ready edge at {ready * 1e9:.3f} ns")
+    return least
+
+
 def measure():
     vdd = env_float("SIGNOFF_VDD")
     cases = read_cases(os.environ.get("READ_CASES") or "benches/read_cases.csv")
@@ -67,7 +105,12 @@ def measure():
             raise MeasureError(f"case on line {case['line']}: {error}")
         worst = max(worst, delay)
         wrong_bits += wrong
-    return [("access_ns", worst * 1e9), ("wrong_bits", wrong_bits)]
+
+    # find the earliest output movement
+    print("timing output hold", flush=True)
+    names = sorted({output_name(case["port"], case["bit"]) for case in cases})
+    hold = output_hold(wave, names, edges, ready_edge(wave, edges, vdd), vdd)
+    return [("access_ns", worst * 1e9), ("wrong_bits", wrong_bits), ("output_hold_ns", hold * 1e9)]
 
 
 if __name__ == "__main__":

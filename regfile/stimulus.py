@@ -10,6 +10,17 @@ MASK = (1 << BITS) - 1
 CHECKER = 0x5555
 SLEW_NS = 0.1
 LOW_STOP_US = 1.0
+RANDOM_CYCLES = 10
+
+# The macro bench runs a 45% high phase, which shortens the read and output latch window,
+# and the sleep bench a 45% low phase, which shortens segment 1's ramp before the ready edge.
+HIGH_SHORT_NS = 4.5
+HIGH_LONG_NS = 5.5
+
+# The whole-macro benches drive their inputs from kit buffers, whose input starts to move
+# at the top of the clock's rising ramp, so the outputs change about as late as a kit
+# flop's would. The read and write benches keep the flops for the hold race.
+BUFFER_LAUNCH_NS = 0.05
 
 
 @dataclass
@@ -34,6 +45,8 @@ class Plan:
     low_stop_edge: int = -1
     end_ns: float = 0.0
     far_only: bool = False
+    high_ns: float = PERIOD_NS / 2
+    launch_ns: float = None
 
     def drawn(self, word, bit):
         """The far-corner array has rows 14 and 15 and bits 12 to 15 only."""
@@ -44,19 +57,19 @@ def checkerboard(word):
     return CHECKER if word % 2 == 0 else CHECKER ^ MASK
 
 
-def build_plan(seed=1, sleep_us=50.0):
-    """Cold wake, checkerboard and inverse, bubbles, random traffic, two sleeps, read all."""
+def build_plan(seed=1):
+    """Ready edge, checkerboard and inverse, bubbles, random traffic, with a short high phase."""
     rng = random.Random(seed)
-    plan = Plan()
+    plan = Plan(high_ns=HIGH_SHORT_NS, launch_ns=BUFFER_LAUNCH_NS)
     plan.preset = [rng.getrandbits(BITS) for _ in range(WORDS)]
     cycles = plan.cycles
 
-    # asleep for two edges, then a cold wake
+    # asleep for two edges, then the ready edge
     # The ready edge is the first rising edge that sees SLEEP low, because the falling
     # edge before it has already turned segment 1 on.
     cycles.append(Cycle(sleep=1))
     cycles.append(Cycle(sleep=1))
-    cycles.append(Cycle(ra=3, rb=12, wa=5, we=1, d=0x1234, check="wake"))
+    cycles.append(Cycle(ra=3, rb=12, wa=5, we=1, d=0x1234, check="function"))
 
     # checkerboard, then its inverse, with a read of the word written one cycle earlier
     for invert in (0, 1):
@@ -71,10 +84,31 @@ def build_plan(seed=1, sleep_us=50.0):
 
     # random traffic, two reads and one write a cycle
     power_first = len(cycles)
-    for _ in range(10):
+    for _ in range(RANDOM_CYCLES):
         cycles.append(Cycle(ra=rng.randrange(WORDS), rb=rng.randrange(WORDS),
                             wa=rng.randrange(WORDS), we=1, d=rng.getrandbits(BITS), check="function"))
     power_last = len(cycles)
+
+    # read back the last two writes
+    cycles.append(Cycle(ra=cycles[-1].wa, rb=cycles[-2].wa, check="function"))
+    cycles.append(Cycle())
+
+    set_edges(plan)
+    plan.windows.append(("power", plan.edges_ns[power_first], plan.edges_ns[power_last]))
+    return plan
+
+
+def build_sleep_plan(seed=1, sleep_us=50.0):
+    """Cold wake, sleep with CLK stopped high, wake, read all, sleep with CLK low, wake, read all."""
+    rng = random.Random(seed)
+    plan = Plan(high_ns=HIGH_LONG_NS, launch_ns=BUFFER_LAUNCH_NS)
+    plan.preset = [rng.getrandbits(BITS) for _ in range(WORDS)]
+    cycles = plan.cycles
+
+    # cold wake with a read and a write on the ready edge
+    cycles.append(Cycle(sleep=1))
+    cycles.append(Cycle(sleep=1))
+    cycles.append(Cycle(ra=3, rb=12, wa=5, we=1, d=0x1234, check="wake"))
 
     # sleep edge, no access, clock stops high after it
     plan.sleep_edge = len(cycles)
@@ -84,15 +118,20 @@ def build_plan(seed=1, sleep_us=50.0):
     cycles.append(Cycle(sleep=1))
     cycles.append(Cycle(ra=9, rb=6, wa=7, we=1, d=0xBEEF, check="wake"))
 
+    # read every word, port A on the low half
+    half = WORDS // 2
+    for word in range(half):
+        cycles.append(Cycle(ra=word, rb=word + half, check="retention"))
+
     # second sleep, CLK stopped low for 1 us, then a wake with a read and a write
     plan.low_stop_edge = len(cycles)
     cycles.append(Cycle(sleep=1))
     cycles.append(Cycle(sleep=1))
     cycles.append(Cycle(ra=7, rb=2, wa=11, we=1, d=0x0F0F, check="wake"))
 
-    # every word on both ports
-    for word in range(WORDS):
-        cycles.append(Cycle(ra=word, rb=WORDS - 1 - word, check="retention"))
+    # read every word, port A on the high half
+    for word in range(half):
+        cycles.append(Cycle(ra=word + half, rb=word, check="retention"))
     cycles.append(Cycle())
 
     # edge times, with the two sleep gaps
@@ -103,9 +142,10 @@ def build_plan(seed=1, sleep_us=50.0):
         plan.edges_ns.append(time_ns)
     plan.end_ns = plan.edges_ns[-1] + PERIOD_NS
 
+    # The cold window holds the falling edge that turns segment 1 on for the first wake.
     edges = plan.edges_ns
-    plan.windows.append(("power", edges[power_first], edges[power_last]))
     plan.windows.append(("sleep", edges[plan.sleep_edge], edges[plan.sleep_edge + 1] - PERIOD_NS))
+    plan.windows.append(("cold", edges[1], edges[2]))
     plan.windows.append(("wake", 1.0, edges[2] + 1.0))
     plan.windows.append(("wake", edges[plan.sleep_edge + 1] - PERIOD_NS, edges[plan.sleep_edge + 2] + 1.0))
     plan.windows.append(("wake", edges[plan.low_stop_edge + 1] - PERIOD_NS, edges[plan.low_stop_edge + 2] + 1.0))
@@ -139,36 +179,91 @@ def build_read_plan():
 
 
 def build_write_plan():
-    """Writes of the opposite data to every bit of the far row, both ways."""
+    """Rows 14 and 15 written in turn, each write of the opposite data, on bits 12 to 15."""
     plan = Plan(far_only=True)
-    plan.preset = [MASK] * 14 + [0, MASK]
+    # Bits 12 and 13 are written with 1s from tie cells, and bits 14 and 15 carry the data.
+    plan.preset = [MASK] * 14 + [0x8000, 0x7000]
     plan.cycles = [Cycle(sleep=1), Cycle(sleep=1),
-                   Cycle(wa=15, we=1, d=0),
-                   Cycle(wa=15, we=1, d=MASK),
-                   Cycle(wa=15, we=1, d=CHECKER),
+                   Cycle(wa=14, we=1, d=0x7000),
+                   Cycle(wa=15, we=1, d=0xB000),
+                   Cycle(wa=14, we=1, d=0xB000),
+                   Cycle(wa=15, we=1, d=0x7000),
                    Cycle()]
     set_edges(plan)
     return plan
 
 
-def write_cases(plan, path):
-    """Every bit of each write that flips a drawn cell, at the falling edge of its cycle."""
-    memory = list(plan.preset)
-    lines = ["edge_ns,row,bit,expect"]
-    for cycle, edge in zip(plan.cycles, plan.edges_ns):
-        if cycle.we and not cycle.sleep:
-            for bit in range(BITS):
-                new = (cycle.d >> bit) & 1
-                if plan.drawn(cycle.wa, bit) and new != (memory[cycle.wa] >> bit) & 1:
-                    lines.append(f"{edge + PERIOD_NS / 2:.1f},{cycle.wa},{bit},{new}")
-            memory[cycle.wa] = cycle.d
+READ_BITS = range(12, 16)
+WRITE_BITS = range(12, 16)
+
+
+def read_cell(word, bit, node):
+    """A storage node of a cell in the tile, whose extraction names it by the cell and node."""
+    return f"xdut.xcore.xarr.xt{word // 2}_{bit // 4}.xc{word % 2}_{bit % 4}_{node}"
+
+
+def write_cell(word, bit, node):
+    """Rows 14 and 15 are the far tile, and bits 14 and 15 have a bit cell in every other row."""
+    if word >= 14:
+        return read_cell(word, bit, node)
+    return f"xdut.xcore.xarr.xc{word}_{bit}.{node}"
+
+
+def bench_stimulus(plan, path, sources, ties, cell, drawn):
+    """Clock, the named flop inputs and the preset cells of a reduced bench.
+
+    sources maps a flop input to its value in each cycle, and ties maps an input
+    that a tie cell holds to a function of the cycle, which gives None where the
+    input does not matter, and its tied level."""
+    for name, (value_of, level) in ties.items():
+        for index, cycle in enumerate(plan.cycles):
+            if value_of(cycle) not in (None, level):
+                raise ValueError(f"cycle {index}: {name} is tied to {level} in the bench")
+    lines = [f"* {path.split('/')[-1].split('.')[0]}, generated by regfile/stimulus.py, do not edit", ""]
+    lines.append(f"Vclksrc clk_src 0 {pwl(clock_pwl(plan))}")
+    lines.append("")
+    for name, values in sources.items():
+        lines.append(f"V{name}_d {name}_d 0 {pwl(level_pwl(values, plan.edges_ns))}")
+    lines.append("")
+    lines.append("* array contents at power-up")
+    for word, value in enumerate(plan.preset):
+        for bit in range(BITS):
+            if not drawn(word, bit):
+                continue
+            one = (value >> bit) & 1
+            lines.append(f".ic v({cell(word, bit, 'q')})={'{vdd}' if one else 0} "
+                         f"v({cell(word, bit, 'qb')})={0 if one else '{vdd}'}")
+    lines.append("")
+    lines.append(f".param tstop={plan.end_ns:.1f}n")
     open(path, "w").write("\n".join(lines) + "\n")
 
 
-def read_cases(plan, path):
+def write_cases(plan, path, bits=range(BITS)):
+    """Every bit of each write that flips a drawn cell, at the falling edge of its cycle.
+
+    previous_row names the row written in the cycle before, where that write put
+    the opposite value on the same bit, and is empty elsewhere."""
+    memory = list(plan.preset)
+    lines = ["edge_ns,row,bit,expect,previous_row"]
+    last = None
+    for cycle, edge in zip(plan.cycles, plan.edges_ns):
+        if cycle.we and not cycle.sleep:
+            for bit in bits:
+                new = (cycle.d >> bit) & 1
+                if plan.drawn(cycle.wa, bit) and new != (memory[cycle.wa] >> bit) & 1:
+                    previous = ""
+                    if last is not None and last.wa != cycle.wa and (last.d >> bit) & 1 != new:
+                        previous = str(last.wa)
+                    lines.append(f"{edge + PERIOD_NS / 2:.1f},{cycle.wa},{bit},{new},{previous}")
+            memory[cycle.wa] = cycle.d
+        last = cycle if cycle.we and not cycle.sleep else None
+    open(path, "w").write("\n".join(lines) + "\n")
+
+
+def read_cases(plan, path, bits=range(BITS)):
     lines = ["edge_ns,port,bit,expect"]
     for kind, edge, port, word, value in expected_reads(plan):
-        for bit in range(BITS):
+        for bit in bits:
             lines.append(f"{edge:.1f},{port},{bit},{(value >> bit) & 1}")
     open(path, "w").write("\n".join(lines) + "\n")
 
@@ -191,13 +286,19 @@ def pwl(points):
     return f"PWL({body})"
 
 
-def level_pwl(values, edges_ns, vdd="{vdd}"):
-    """Flop D input: each cycle's value is set half a period before the edge that launches it."""
+def level_pwl(values, edges_ns, vdd="{vdd}", after_ns=None):
+    """Input levels, each cycle's value set half a period before the edge that launches it.
+
+    With after_ns, the value instead starts to change after_ns past that edge, for an
+    input that a buffer drives in place of a flop."""
     points = [(0.0, vdd if values[0] else 0)]
     for index in range(1, len(values)):
         if values[index] == values[index - 1]:
             continue
-        launch = edges_ns[index - 1] - PERIOD_NS / 2
+        if after_ns is None:
+            launch = edges_ns[index - 1] - PERIOD_NS / 2
+        else:
+            launch = edges_ns[index - 1] + after_ns + SLEW_NS
         level = vdd if values[index] else 0
         old = vdd if values[index - 1] else 0
         points.append((launch - SLEW_NS, old))
@@ -211,12 +312,13 @@ def clock_pwl(plan, vdd="{vdd}"):
     edges = plan.edges_ns
     for index, edge in enumerate(edges):
         if index == plan.sleep_edge + 1:
-            points.append((edge - PERIOD_NS / 2, vdd))
-            points.append((edge - PERIOD_NS / 2 + SLEW_NS, 0))
+            restart = edge - (PERIOD_NS - plan.high_ns)
+            points.append((restart, vdd))
+            points.append((restart + SLEW_NS, 0))
         points.append((edge - SLEW_NS / 2, 0))
         points.append((edge + SLEW_NS / 2, vdd))
         if index != plan.sleep_edge:
-            fall = edge + PERIOD_NS / 2
+            fall = edge + plan.high_ns
             points.append((fall - SLEW_NS / 2, vdd))
             points.append((fall + SLEW_NS / 2, 0))
     return points
@@ -224,7 +326,7 @@ def clock_pwl(plan, vdd="{vdd}"):
 
 def write_stimulus(plan, path):
     cycles = plan.cycles
-    lines = ["* macro bench stimulus, generated by regfile/stimulus.py, do not edit", ""]
+    lines = ["* bench stimulus, generated by regfile/stimulus.py, do not edit", ""]
     lines.append(f"Vclksrc clk_src 0 {pwl(clock_pwl(plan))}")
     signals = [("sleep", [c.sleep for c in cycles]), ("we", [c.we for c in cycles])]
     for name, attr in (("ra", "ra"), ("rb", "rb"), ("wa", "wa")):
@@ -234,16 +336,16 @@ def write_stimulus(plan, path):
         signals.append((f"d{bit}", [(c.d >> bit) & 1 for c in cycles]))
     lines.append("")
     for name, values in signals:
-        lines.append(f"V{name}_d {name}_d 0 {pwl(level_pwl(values, plan.edges_ns))}")
+        lines.append(f"V{name}_d {name}_d 0 {pwl(level_pwl(values, plan.edges_ns, after_ns=plan.launch_ns))}")
     lines.append("")
     lines.append("* array contents at power-up")
     for word, value in enumerate(plan.preset):
         for bit in range(BITS):
             if not plan.drawn(word, bit):
                 continue
-            cell = f"xdut.xcore.xarr.xt{word // 2}_{bit // 4}.xc{word % 2}_{bit % 4}"
             one = (value >> bit) & 1
-            lines.append(f".ic v({cell}.q)={'{vdd}' if one else 0} v({cell}.qb)={0 if one else '{vdd}'}")
+            q, qb = read_cell(word, bit, "q"), read_cell(word, bit, "qb")
+            lines.append(f".ic v({q})={'{vdd}' if one else 0} v({qb})={0 if one else '{vdd}'}")
     lines.append("")
     lines.append(f".param tstop={plan.end_ns:.1f}n")
     open(path, "w").write("\n".join(lines) + "\n")
@@ -267,26 +369,41 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--sleep-us", type=float, default=50.0)
-    parser.add_argument("--prefix", default="benches/macro")
-    parser.add_argument("--bench", choices=["macro", "read", "write"], default="macro")
+    parser.add_argument("--bench", choices=["macro", "sleep", "read", "write"], default="macro")
     args = parser.parse_args()
     if args.bench == "read":
         plan = build_read_plan()
         print(f"writing benches/read_stim.spice and read_cases.csv: {len(plan.cycles)} edges")
-        write_stimulus(plan, "benches/read_stim.spice")
-        read_cases(plan, "benches/read_cases.csv")
+        sources = {"sleep": [c.sleep for c in plan.cycles], "ra0": [c.ra & 1 for c in plan.cycles],
+                   "rb0": [c.rb & 1 for c in plan.cycles]}
+        ties = {"ra": (lambda c: c.ra >> 1 if c.check else None, 7),
+                "rb": (lambda c: c.rb >> 1 if c.check else None, 7)}
+        bench_stimulus(plan, "benches/read_stim.spice", sources, ties, read_cell, plan.drawn)
+        read_cases(plan, "benches/read_cases.csv", READ_BITS)
         return
     if args.bench == "write":
         plan = build_write_plan()
         print(f"writing benches/write_stim.spice and write_cases.csv: {len(plan.cycles)} edges")
-        write_stimulus(plan, "benches/write_stim.spice")
-        write_cases(plan, "benches/write_cases.csv")
+        # ISO comes from a flop one cycle behind the sleep level, so it falls just after the
+        # first edge that sees SLEEP low, as the sequencer drops it on the ready edge.
+        sources = {"iso": [1] + [c.sleep for c in plan.cycles[:-1]], "we": [c.we for c in plan.cycles],
+                   "wa0": [c.wa & 1 for c in plan.cycles], "d14": [(c.d >> 14) & 1 for c in plan.cycles],
+                   "d15": [(c.d >> 15) & 1 for c in plan.cycles]}
+        ties = {"wa": (lambda c: c.wa >> 1 if c.we else None, 7),
+                "d12": (lambda c: (c.d >> 12) & 3 if c.we else None, 3)}
+        drawn = lambda word, bit: (word >= 14 and bit >= 12) or bit >= 14
+        bench_stimulus(plan, "benches/write_stim.spice", sources, ties, write_cell, drawn)
+        write_cases(plan, "benches/write_cases.csv", WRITE_BITS)
         return
-    plan = build_plan(args.seed, args.sleep_us)
-    print(f"writing {args.prefix}_stim.spice, _expect.csv, _windows.csv: {len(plan.cycles)} edges")
-    write_stimulus(plan, f"{args.prefix}_stim.spice")
-    write_expect(plan, f"{args.prefix}_expect.csv")
-    write_windows(plan, f"{args.prefix}_windows.csv")
+    if args.bench == "sleep":
+        plan = build_sleep_plan(args.seed, args.sleep_us)
+    else:
+        plan = build_plan(args.seed)
+    prefix = f"benches/{args.bench}"
+    print(f"writing {prefix}_stim.spice, _expect.csv, _windows.csv: {len(plan.cycles)} edges")
+    write_stimulus(plan, f"{prefix}_stim.spice")
+    write_expect(plan, f"{prefix}_expect.csv")
+    write_windows(plan, f"{prefix}_windows.csv")
 
 
 if __name__ == "__main__":

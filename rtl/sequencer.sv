@@ -15,6 +15,10 @@ module sequencer (
   logic seg1_on;
   logic wake;
 
+  logic clock_enable;
+  logic clock_rise;
+  logic clock_fall;
+
   logic seg2_n_q;
   logic iso_q;
   logic ready_q;
@@ -24,8 +28,17 @@ module sequencer (
   assign seg1_on = seg1_fall ^ seg1_rise;
   assign wake    = !SLEEP && seg1_on;
 
+  // Gate both clock phases while asleep
+  // The gates stay open while segment 1 is on, so the sleep edge still reaches every flop, and
+  // open as soon as SLEEP falls, so the falling edge after it turns segment 1 on. Each gate
+  // latches its enable in the phase before the edge it passes, so a gated clock never glitches.
+  assign clock_enable = !SLEEP || seg1_on;
+
+  sequencer_clock_gate rise_gate (.CLK(CLK), .GATE(clock_enable), .GCLK(clock_rise));
+  sequencer_clock_gate fall_gate (.CLK(~CLK), .GATE(clock_enable), .GCLK(clock_fall));
+
   // Turn segment 1 on at a falling edge
-  always_ff @(negedge CLK or negedge RST_N) begin
+  always_ff @(posedge clock_fall or negedge RST_N) begin
     if (!RST_N)
       seg1_fall <= 1'b0;
     else if (!SLEEP)
@@ -33,7 +46,7 @@ module sequencer (
   end
 
   // Turn segment 1 off at a rising edge
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge clock_rise or negedge RST_N) begin
     if (!RST_N)
       seg1_rise <= 1'b0;
     else if (SLEEP)
@@ -41,7 +54,7 @@ module sequencer (
   end
 
   // Switch segment 2, isolation and ready at a rising edge
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge clock_rise or negedge RST_N) begin
     if (!RST_N) begin
       seg2_n_q <= 1'b1;
       iso_q    <= 1'b1;
@@ -61,5 +74,29 @@ module sequencer (
   assign SEG2_N = seg2_n_q;
   assign ISO    = iso_q;
   assign READY  = ready_q;
+
+endmodule
+
+// Sequencer clock gate
+
+module sequencer_clock_gate (
+  input  logic CLK,
+  input  logic GATE,
+  output logic GCLK
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
+`else
+  // Latch the enable while CLK is low, as the kit cell does
+  logic enable;
+
+  always_latch begin
+    if (!CLK)
+      enable <= GATE;
+  end
+
+  assign GCLK = CLK & enable;
+`endif
 
 endmodule

@@ -5,7 +5,7 @@ set out $::env(SEQ_OUT)
 
 # Read and elaborate
 yosys read_liberty -lib $lib
-yosys read_slang $::env(SEQ_RTL)
+yosys read_slang -D SYNTHESIS $::env(SEQ_RTL)
 yosys hierarchy -check -top sequencer
 yosys proc
 

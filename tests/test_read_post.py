@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from regfile.read_post import access, read_cases
-from regfile.waves import clock_edges, read_wave
+from regfile.read_post import access, output_hold, read_cases, ready_edge
+from regfile.waves import MeasureError, clock_edges, read_wave
 
 from posts import fails, figures, run_module
 
@@ -39,12 +39,14 @@ def test_worst_in_both_orders(tmp_path):
     rows = (CASES / "read_cases.csv").read_text().splitlines()[1:]
     for order in (rows, rows[::-1]):
         result = figures(run_post(write_cases(tmp_path / "cases.csv", order)))
-        assert result == {"access_ns": pytest.approx(3.2, abs=1e-6), "wrong_bits": 0}
+        assert result == {"access_ns": pytest.approx(3.2, abs=1e-6), "wrong_bits": 0,
+                          "output_hold_ns": pytest.approx(0.29, abs=1e-6)}
 
 
 def test_wrong_output_costs_a_period():
     result = run_post(CASES / "read_cases_wrong.csv")
-    assert figures(result) == {"access_ns": pytest.approx(10.0, abs=1e-6), "wrong_bits": 1}
+    assert figures(result) == {"access_ns": pytest.approx(10.0, abs=1e-6), "wrong_bits": 1,
+                               "output_hold_ns": pytest.approx(0.29, abs=1e-6)}
     assert "port B bit 0 at the 25 ns edge" in result.stdout
 
 
@@ -52,6 +54,56 @@ def test_value_at_next_edge_is_checked(tmp_path):
     # B15 reads 0 at 9.5 ns and 15 ns but 1 in between, so expecting 1 fails at both
     result = run_post(write_cases(tmp_path / "cases.csv", ["5,B,15,1", "5,A,0,1"]))
     assert figures(result)["wrong_bits"] == 1
+
+
+def test_output_hold_after_the_ready_edge():
+    # A5 dips 0.29 ns after the 25 ns edge and A0 0.42 ns after the 15 ns edge, in either order;
+    # B15 moves 0.21 ns after the ready edge, which does not count
+    wave = read_wave(CASES / "read_wave.txt")
+    edges = clock_edges(wave, VDD)
+    ready = ready_edge(wave, edges, VDD)
+    assert ready * 1e9 == pytest.approx(5.0, abs=1e-6)
+    names = ["v(qa0)", "v(qa5)", "v(qb15)"]
+    for order in (names, names[::-1]):
+        assert output_hold(wave, order, edges, ready, VDD) * 1e9 == pytest.approx(0.29, abs=1e-6)
+    assert output_hold(wave, ["v(qa0)"], edges, ready, VDD) * 1e9 == pytest.approx(0.42, abs=1e-6)
+    assert output_hold(wave, ["v(qb15)"], edges, edges[0] - 1e-9, VDD) * 1e9 == pytest.approx(0.21, abs=1e-6)
+
+
+def test_output_hold_follows_the_supply():
+    # at 1.62 V the clock crosses 0.81 V 5 ps early, and the 0.162 V step of A5's
+    # 0.8 V, 0.4 ns dip comes 0.081 ns into it
+    wave = read_wave(CASES / "read_wave.txt")
+    edges = clock_edges(wave, 1.62)
+    hold = output_hold(wave, ["v(qa5)"], edges, 5e-9, 1.62)
+    assert hold * 1e9 == pytest.approx(0.005 + 0.2 + 0.081, abs=1e-6)
+
+
+def test_no_output_movement_fails():
+    wave = read_wave(CASES / "read_wave.txt")
+    with pytest.raises(MeasureError, match="no output moves after the ready edge"):
+        output_hold(wave, ["v(qb0)"], clock_edges(wave, VDD), 30e-9, VDD)
+
+
+def test_missing_ready_fails(tmp_path):
+    lines = (CASES / "read_wave.txt").read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("v(ready)")
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != column) for line in lines]
+    (tmp_path / "read_wave.txt").write_text("\n".join(kept) + "\n")
+    fails(run_post(CASES / "read_cases.csv", folder=tmp_path), "no column v\\(ready\\)")
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    lines = (CASES / "read_wave.txt").read_text().splitlines()
+    column = lines[0].split().index("v(ready)")
+    flat = []
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = "0"
+        flat.append(" ".join(fields))
+    (tmp_path / "read_wave.txt").write_text("\n".join(lines[:1] + flat) + "\n")
+    fails(run_post(CASES / "read_cases.csv", folder=tmp_path), "v\\(ready\\) never rises after the first clock edge")
 
 
 # reject bad inputs

@@ -1,6 +1,8 @@
 """Bench stimulus and its expected reads."""
 import pathlib
 
+import pytest
+
 from regfile import stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -24,29 +26,67 @@ def test_write_enable_low_writes_nothing():
     assert [row[4] for row in stimulus.expected_reads(plan)] == [0x1111, 0x1111]
 
 
-def test_macro_plan_has_both_wakes_and_bubbles():
-    plan = stimulus.build_plan(seed=1, sleep_us=20.0)
+def test_macro_plan_has_the_checkerboard_and_bubbles():
+    plan = stimulus.build_plan(seed=1)
+    writes = [cycle for cycle in plan.cycles if cycle.we and cycle.d in (0x5555, 0xAAAA)]
+    assert len(writes) == 32
+    assert sorted({cycle.wa for cycle in writes}) == list(range(16))
+    bubbles = [cycle for cycle in plan.cycles if cycle.check == "function" and not cycle.we]
+    assert len(bubbles) == 3
+    assert [name for name, _, _ in plan.windows] == ["power"]
+    assert plan.high_ns == 4.5
+
+
+def test_macro_clock_has_a_short_high_phase():
+    plan = stimulus.build_plan(seed=1)
+    points = stimulus.clock_pwl(plan, vdd=1.0)
+    rise = plan.edges_ns[5]
+    falls = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 1.0 and after == 0]
+    fall = min(time for time in falls if time > rise) + stimulus.SLEW_NS / 2
+    assert fall - rise == 4.5
+
+
+def test_sleep_plan_has_three_wakes_and_reads_every_word_on_both_ports():
+    plan = stimulus.build_sleep_plan(seed=1, sleep_us=20.0)
     kinds = [cycle.check for cycle in plan.cycles]
     assert kinds.count("wake") == 3
-    assert kinds.count("retention") == 16
-    bubbles = [cycle for cycle in plan.cycles if cycle.check == "function" and not cycle.we]
-    assert len(bubbles) == 2
+    retention = [cycle for cycle in plan.cycles if cycle.check == "retention"]
+    assert sorted(cycle.ra for cycle in retention) == list(range(16))
+    assert sorted(cycle.rb for cycle in retention) == list(range(16))
     assert plan.edges_ns[plan.sleep_edge + 1] - plan.edges_ns[plan.sleep_edge] > 1000.0
     assert plan.edges_ns[plan.low_stop_edge + 1] - plan.edges_ns[plan.low_stop_edge] > 1000.0
+    assert plan.high_ns == 5.5
+
+
+def test_sleep_plan_cold_window_holds_the_first_falling_edge():
+    plan = stimulus.build_sleep_plan(seed=1)
+    windows = {name: (start, end) for name, start, end in plan.windows if name != "wake"}
+    start, end = windows["cold"]
+    assert start < plan.edges_ns[1] + plan.high_ns < end <= plan.edges_ns[2]
+
+
+def test_buffer_inputs_change_after_the_edge():
+    points = stimulus.level_pwl([0, 1, 1, 0], [10.0, 20.0, 30.0, 40.0], vdd=1.0, after_ns=0.05)
+    assert [time for time, _ in points] == pytest.approx([0.0, 10.05, 10.15, 30.05, 30.15])
+    assert [level for _, level in points] == [0, 0, 1.0, 1.0, 0]
+    points = stimulus.level_pwl([0, 1], [10.0, 20.0], vdd=1.0)
+    assert [time for time, _ in points] == pytest.approx([0.0, 4.9, 5.0])
 
 
 def test_ready_edge_writes_are_read_back():
-    plan = stimulus.build_plan(seed=1, sleep_us=20.0)
+    plan = stimulus.build_sleep_plan(seed=1, sleep_us=20.0)
     rows = stimulus.expected_reads(plan)
-    assert ("function", plan.edges_ns[3], "A", 5, 0x1234) in rows
+    assert any(row[0] == "retention" and row[3] == 5 and row[4] == 0x1234 for row in rows)
+    assert any(row[0] == "retention" and row[3] == 7 and row[4] == 0xBEEF for row in rows)
 
 
-def test_committed_files_match_the_generator(tmp_path):
-    plan = stimulus.build_plan()
-    prefix = tmp_path / "macro"
+@pytest.mark.parametrize("bench", ["macro", "sleep"])
+def test_committed_files_match_the_generator(tmp_path, bench):
+    plan = stimulus.build_plan() if bench == "macro" else stimulus.build_sleep_plan()
+    prefix = tmp_path / bench
     stimulus.write_stimulus(plan, f"{prefix}_stim.spice")
     stimulus.write_expect(plan, f"{prefix}_expect.csv")
     stimulus.write_windows(plan, f"{prefix}_windows.csv")
     for suffix in ("_stim.spice", "_expect.csv", "_windows.csv"):
         fresh = pathlib.Path(f"{prefix}{suffix}").read_text()
-        assert fresh == (ROOT / "benches" / f"macro{suffix}").read_text(), suffix
+        assert fresh == (ROOT / "benches" / f"{bench}{suffix}").read_text(), suffix

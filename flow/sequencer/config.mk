@@ -18,6 +18,12 @@ export FAST_LIB_FILES     = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 
+# Build the clock tree without latency balancing
+# CTS otherwise treats each clock gate as a sink with insertion delay and pads the falling
+# gate's branch with four buffers to match the rising one, which leaves no half cycle for
+# SEG1_N at the slow corner. Five flops need no balancing, and STA still times the skew.
+export CTS_ARGS = -repair_clock_nets -delay_buffer_derate 0 -no_insertion_delay -dont_use_dummy_load
+
 # Size the die
 # The core is kept wide enough for two met4 and met5 straps of the platform grid.
 export DIE_AREA      = 0 0 60 60

@@ -20,6 +20,12 @@ set_load 0.02 [all_outputs]
 set_output_delay -clock CLK -max 2.0 [all_outputs]
 set_output_delay -clock CLK -min 0.0 [all_outputs]
 
+# Check the clock gates
+# Each kit clock gate carries its own enable setup and hold in Liberty, timed against CLK
+# rising for the rising gate and CLK falling for the other, so no set_clock_gating_check is
+# added. SLEEP reaches the falling gate in half a cycle, because the falling edge after SLEEP
+# falls must turn segment 1 on.
+
 # Derate cells and nets by 5%
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -late -cell_delay 1.05

@@ -59,50 +59,10 @@ def write_wave(path, signals, extra_times=()):
     print(f"wrote {os.path.relpath(path)} ({len(times)} rows)")
 
 
-def read_case():
-    """Read outputs against a clock at 5, 15, 25 and 35 ns.
-
-    Known access times: A0 at 5 ns 2.5 ns, B15 at 5 ns 3.0 ns (glitch, last
-    crossing), A5 at 15 ns 3.2 ns, A0 at 35 ns 2.9 ns (no next edge), B0 at
-    25 ns wrong at 29.5 ns."""
-    end = 46.0
-    signals = {
-        "v(clk)": clock([5, 15, 25, 35], end),
-        "v(qa0)": [(0, 0)] + ramp(7.0, 8.0, 0, VDD) + ramp(37.4, 38.4, VDD, 0) + [(end, 0)],
-        "v(qa5)": [(0, 0)] + ramp(17.7, 18.7, 0, VDD) + [(end, VDD)],
-        "v(qb0)": [(0, 0)] + ramp(30.0, 31.0, 0, VDD) + [(end, VDD)],
-        "v(qb15)": [(0, 0)] + ramp(5.8, 6.2, 0, VDD) + ramp(7.8, 8.2, VDD, 0) + [(end, 0)],
-    }
-    os.makedirs(os.path.join(HERE, "read"), exist_ok=True)
-    write_wave(os.path.join(HERE, "read", "read_wave.txt"), signals)
-
-
-def write_case():
-    """Writes of row 3 with the wordline rising at 10.4 and 30.4 ns.
-
-    Known write times: bit 0 to 1 at 10 ns 2.0 ns (QB later), bit 9 to 0 at
-    10 ns 1.45 ns, bit 0 to 0 at 30 ns 2.9 ns (Q later), bit 9 to 1 at 30 ns
-    1.0 ns. Bit 4 flips only after the second wordline rise and bit 12 never
-    flips."""
-    end = 40.0
-    signals = {
-        "v(wwl3)": ([(0, 0)] + ramp(10.3, 10.5, 0, VDD) + ramp(14.5, 14.7, VDD, 0)
-                    + ramp(30.3, 30.5, 0, VDD) + ramp(34.5, 34.7, VDD, 0) + [(end, 0)]),
-        "v(q_0)": [(0, 0)] + ramp(10.5, 11.5, 0, VDD) + ramp(30.6, 33.6, VDD, 0) + [(end, 0)],
-        "v(qb_0)": [(0, VDD)] + ramp(10.6, 12.6, VDD, 0) + ramp(30.6, 31.6, 0, VDD) + [(end, VDD)],
-        "v(q_4)": [(0, 0)] + ramp(30.5, 31.5, 0, VDD) + [(end, VDD)],
-        "v(qb_4)": [(0, VDD)] + ramp(30.5, 31.5, VDD, 0) + [(end, 0)],
-        "v(q_9)": [(0, VDD)] + ramp(10.4, 11.4, VDD, 0) + ramp(30.5, 31.5, 0, VDD) + [(end, VDD)],
-        "v(qb_9)": [(0, 0)] + ramp(10.5, 12.0, 0, VDD) + ramp(30.5, 31.5, VDD, 0) + [(end, 0)],
-        "v(q_12)": [(0, VDD), (end, VDD)],
-        "v(qb_12)": [(0, 0), (end, 0)],
-    }
-    os.makedirs(os.path.join(HERE, "write"), exist_ok=True)
-    write_wave(os.path.join(HERE, "write", "write_wave.txt"), signals)
-
-
 def macro_case():
     """A cold wake, reads, a power window, 1.3 us of sleep, a second wake and reads.
+
+    VDDP is 0 V at the 10 ns falling edge, which starts the first wake.
 
     Known figures: power 1.8 mW (0.5 mA then 1.5 mA, sampled densely in the
     first half), sleep 5.0 uA, ready 13 ns and 17 ns, inrush 8 mA (a 12 mA
@@ -155,12 +115,12 @@ def macro_case():
                   (1449, 6.0), (1452, 0.5), (end, 0.5)])
     signals["i(vmacro)"] = [(time, -current) for time, current in delivered]
 
+    # The macro and sleep benches share one wave, each with its own expected reads and windows.
     dense = np.arange(40.0, 60.0, 1.0)
-    os.makedirs(os.path.join(HERE, "macro"), exist_ok=True)
-    write_wave(os.path.join(HERE, "macro", "macro_wave.txt"), signals, dense)
+    for bench in ("macro", "sleep"):
+        os.makedirs(os.path.join(HERE, bench), exist_ok=True)
+        write_wave(os.path.join(HERE, bench, f"{bench}_wave.txt"), signals, dense)
 
 
 if __name__ == "__main__":
-    read_case()
-    write_case()
     macro_case()

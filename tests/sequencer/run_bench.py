@@ -15,6 +15,7 @@ TESTS = (
     "wake_straight_after_reset",
     "wake_and_sleep",
     "sleep_pulses",
+    "clock_running_through_sleep",
     "clock_stopped_after_sleep",
     "reset_while_awake",
     "random_traffic",

@@ -4,12 +4,13 @@ import os
 import random
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 HALF_NS = 5.0
 SLEEP_DELAY_NS = 0.5
 CHECK_BEFORE_NS = 0.5
 OUTPUTS = ("SEG1_N", "SEG2_N", "ISO", "READY")
+GATED_CLOCKS = ("clock_rise", "clock_fall")
 SEED = 20261220
 
 ASLEEP, SEGMENT1, AWAKE = "asleep", "segment1", "awake"
@@ -60,6 +61,7 @@ class Bench:
         self.clock = 0
         self.sleep = 1
         self.changes = {output: 0 for output in OUTPUTS}
+        self.gated_edges = {clock: 0 for clock in GATED_CLOCKS}
         self.watchers = []
 
     async def start(self):
@@ -70,6 +72,8 @@ class Bench:
         await Timer(1, "ns")
         for output in OUTPUTS:
             self.watchers.append(cocotb.start_soon(self.watch(output)))
+        for clock in GATED_CLOCKS:
+            self.watchers.append(cocotb.start_soon(self.count_edges(clock)))
         await Timer(HALF_NS - 1, "ns")
         self.check("power-up reset")
 
@@ -78,6 +82,12 @@ class Bench:
         while True:
             await signal.value_change
             self.changes[output] += 1
+
+    async def count_edges(self, clock):
+        signal = getattr(self.dut, clock)
+        while True:
+            await RisingEdge(signal)
+            self.gated_edges[clock] += 1
 
     def clear_changes(self):
         for output in OUTPUTS:
@@ -146,6 +156,21 @@ class Bench:
             self.sleep = sleep_at_end
             self.dut.SLEEP.value = sleep_at_end
             await Timer(SLEEP_DELAY_NS, "ns")
+
+    async def run_asleep(self, cycles):
+        """CLK running with SLEEP high; no output may move and neither gated clock may rise."""
+        if self.model.state != ASLEEP or not self.sleep:
+            raise RuntimeError("run_asleep needs the model asleep with SLEEP high")
+        for clock in GATED_CLOCKS:
+            self.gated_edges[clock] = 0
+        for _ in range(2 * cycles):
+            await self.edge()
+            for output in OUTPUTS:
+                if self.changes[output]:
+                    self.fail(f"{output} moved while asleep with CLK running")
+        for clock in GATED_CLOCKS:
+            if self.gated_edges[clock]:
+                self.fail(f"{clock} rose {self.gated_edges[clock]} times in {cycles} cycles asleep")
 
     async def reset(self, asserted, settle_ns=2.0):
         """RST_N moved away from any clock edge."""
@@ -256,6 +281,33 @@ async def sleep_pulses(dut):
         await bench.rising(sleep_next=level)
     for _ in range(3):
         await bench.cycle()
+    bench.finish()
+
+
+@cocotb.test()
+async def clock_running_through_sleep(dut):
+    bench = await fresh(dut, "clock_running_through_sleep")
+
+    # Run CLK from reset, then wake on the second edge after SLEEP falls
+    await bench.run_asleep(4)
+    for asleep_cycles in (1, 2, 3, 16):
+        await bench.wake()
+        await bench.cycle()
+
+        # Sleep with CLK running from the falling edge after the sleep edge
+        await bench.rising(sleep_next=1)
+        await bench.rising()
+        await bench.run_asleep(asleep_cycles)
+
+    # Check that both gated clocks run while awake
+    await bench.wake()
+    for clock in GATED_CLOCKS:
+        bench.gated_edges[clock] = 0
+    for _ in range(5):
+        await bench.cycle()
+    for clock in GATED_CLOCKS:
+        if bench.gated_edges[clock] != 5:
+            bench.fail(f"{clock} rose {bench.gated_edges[clock]} times in 5 cycles awake")
     bench.finish()
 
 
