@@ -11,6 +11,8 @@ Vbench vddb 0 {vdd}
 * clock through a kit clock buffer
 Rclk clk_src clk_in 100
 Xclkbuf clk_in 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_8
+* clock pins of the 30 input flops that a pipeline would launch the inputs from, 1.8 fF each
+Cclkpins clk 0 54f
 
 * inputs from kit buffers, changing just after each rising edge
 * Flops would add 600 devices that switch at every edge, and the hold race they check is

@@ -188,3 +188,84 @@ was given only the specification and that page, and worked cases through it with
      - minor
      - None. The dip is stated with the outputs' hold time, and ``power_mw`` includes it.
      - macro bench ``power_mw``
+
+The first cut was then read as built (cells, netlists, benches, the read waveforms at ss_cold
+and the macro waveforms at ff_hot, fs_hot and ss_cold), and a clean clone's CI was run. These
+cases came out of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The cold wake was not cold. Under ``uic`` the header's gate nodes started at 0 V, so
+       both segments conducted at t = 0 and VDDP reached the supply within 0.5 ns. At ss_cold
+       the header leaks more than the periphery, so VDDP stayed up through the whole sleep and
+       no wake there started from 0 V.
+     - serious
+     - The sequencer's outputs, the segment gate drivers and the ISO buffers start at their
+       reset values by ``.ic`` in every harness. The sleep bench fails unless VDDP is below
+       0.1 V at the falling edge that starts the first wake, and prints that level.
+     - sleep bench ``cold_vddp_mv`` at every corner
+   * - C2
+     - CI took 75 to 79 minutes on 8 cores and about 200 CPU-minutes, and five whole-macro runs
+       at once ran the machine out of memory.
+     - serious
+     - The whole-macro work is split into a macro bench (function, power) and a sleep bench
+       (wake, retention, sleep current). The read and write benches run on reduced netlists of
+       about 2,200 and 900 devices, the whole-macro benches launch their inputs from kit
+       buffers and use device bypass, the sleep runs with a TMAX of 500 ns, and ``-j`` comes
+       from the cores and the memory at the whole-macro peak.
+     - CI's wall time and CPU minutes in the README
+   * - C3
+     - The sequencer's five flops stayed clocked in sleep, about 12 uA at ff and 1.98 V from
+       the kit's Liberty, over the 10 uA limit with CLK running.
+     - serious
+     - Two kit clock gates, on CLK and on its inverse, stop the sequencer's clocks while it is
+       asleep, and the wake still takes two edges. The sleepclk bench measured 5.6 uA at
+       ff_hot before the gates and 2.6 uA after.
+     - sleepclk bench at every corner, row ``sleep_current_clock_running`` (at most 10 uA at
+       ff_hot), cocotb test with CLK running through sleep
+   * - C4
+     - Segment 1 has only the low phase to ramp VDDP, and every bench used a 50% duty cycle.
+     - major
+     - The sleep bench runs a 45% low phase at every corner, so the cold wake at ss_cold and
+       the read and write on its ready edge see the short phase. The macro bench runs a 45%
+       high phase. The accepted duty cycle is 45% to 55%.
+     - sleep bench (``wake_errors``, ``retention_errors``), macro bench (``errors``)
+   * - C5
+     - Outputs that hold a 1 dip at every rising edge, and no bench measured how soon after CLK
+       an output may first move.
+     - major
+     - None in the circuit. The read bench prints ``output_hold_ns`` at every corner and both
+       temperature ends, and the README gives it with the access time.
+     - read bench ``output_hold_ns``
+   * - C6
+     - The previous write's wordline falls at the rising edge while the new data reaches the
+       drivers behind slow inverters, and the write bench wrote only one row. With the
+       extracted tile the margin was 0.09 ns at ff_hot.
+     - major
+     - The register's first output inverter is now 1.2 um long (``inv_long``). The write bench
+       writes rows 14 and 15 back to back with opposite data and prints ``write_hold_ns``.
+     - row ``write_hold`` (at least 0.1 ns) at every corner and both temperature ends
+   * - C7
+     - The worst sleep corner was fs_hot (2.08 uA at 1.62 V), not ff_hot, and the README called
+       the stretch goal met without saying so.
+     - minor
+     - The README names the worst corner and says that the stretch goal is judged at ff_hot
+       only. doc/architecture.md splits the sleep current by where it flows, at ff_hot and
+       fs_hot.
+     - sleep bench ``sleep_ua`` at every corner
+   * - C8
+     - Matching in the single-ended read path was not simulated: the keeper case depends on
+       the lvt stacks' leakage, the keeper and the sense inverter's trip.
+     - major
+     - The column bench runs one read column with every stack, footer and cell device its
+       own instance, 30 fixed-seed samples at fs_hot and ss_cold and 30 at sf_hot for the
+       write. Each figure is held as mean plus or minus three sigma.
+     - rows ``column_keeper_margin``, ``column_trip``, ``column_write``

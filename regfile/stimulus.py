@@ -57,19 +57,22 @@ def checkerboard(word):
     return CHECKER if word % 2 == 0 else CHECKER ^ MASK
 
 
+def start_plan(seed, high_ns, check):
+    """A whole-macro plan from power-up: a random array, two edges asleep, then the ready edge.
+
+    The ready edge is the first rising edge that sees SLEEP low, because the falling edge
+    before it has already turned segment 1 on. It carries a read and a write."""
+    rng = random.Random(seed)
+    plan = Plan(high_ns=high_ns, launch_ns=BUFFER_LAUNCH_NS)
+    plan.preset = [rng.getrandbits(BITS) for _ in range(WORDS)]
+    plan.cycles += [Cycle(sleep=1), Cycle(sleep=1), Cycle(ra=3, rb=12, wa=5, we=1, d=0x1234, check=check)]
+    return plan, rng
+
+
 def build_plan(seed=1):
     """Ready edge, checkerboard and inverse, bubbles, random traffic, with a short high phase."""
-    rng = random.Random(seed)
-    plan = Plan(high_ns=HIGH_SHORT_NS, launch_ns=BUFFER_LAUNCH_NS)
-    plan.preset = [rng.getrandbits(BITS) for _ in range(WORDS)]
+    plan, rng = start_plan(seed, HIGH_SHORT_NS, "function")
     cycles = plan.cycles
-
-    # asleep for two edges, then the ready edge
-    # The ready edge is the first rising edge that sees SLEEP low, because the falling
-    # edge before it has already turned segment 1 on.
-    cycles.append(Cycle(sleep=1))
-    cycles.append(Cycle(sleep=1))
-    cycles.append(Cycle(ra=3, rb=12, wa=5, we=1, d=0x1234, check="function"))
 
     # checkerboard, then its inverse, with a read of the word written one cycle earlier
     for invert in (0, 1):
@@ -100,15 +103,8 @@ def build_plan(seed=1):
 
 def build_sleep_plan(seed=1, sleep_us=50.0):
     """Cold wake, sleep with CLK stopped high, wake, read all, sleep with CLK low, wake, read all."""
-    rng = random.Random(seed)
-    plan = Plan(high_ns=HIGH_LONG_NS, launch_ns=BUFFER_LAUNCH_NS)
-    plan.preset = [rng.getrandbits(BITS) for _ in range(WORDS)]
+    plan, _ = start_plan(seed, HIGH_LONG_NS, "wake")
     cycles = plan.cycles
-
-    # cold wake with a read and a write on the ready edge
-    cycles.append(Cycle(sleep=1))
-    cycles.append(Cycle(sleep=1))
-    cycles.append(Cycle(ra=3, rb=12, wa=5, we=1, d=0x1234, check="wake"))
 
     # sleep edge, no access, clock stops high after it
     plan.sleep_edge = len(cycles)

@@ -28,3 +28,17 @@ def fails(result, reason):
     assert result.stdout == "" or " = " not in result.stdout
     assert len(result.stderr.splitlines()) == 1
     assert re.search(reason, result.stderr), result.stderr
+
+
+def write_rows(path, header, rows):
+    """A CSV case file with a header line."""
+    path.write_text(header + "\n" + "".join(row + "\n" for row in rows))
+    return path
+
+
+def write_wave(path, wave):
+    """A wave file in the format that ngspice's wrdata writes."""
+    with open(path, "w") as stream:
+        stream.write(" " + " ".join(wave.names) + "\n")
+        for row in wave.data:
+            stream.write(" " + " ".join(f"{value: .9e}" for value in row) + "\n")

@@ -8,7 +8,7 @@ import pytest
 
 from regfile.waves import read_wave
 
-from posts import fails, figures, run_module
+from posts import fails, figures, run_module, write_rows, write_wave
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "macro"
@@ -17,18 +17,6 @@ VDD = 1.8
 
 def run_post(folder=CASES, expect=CASES / "macro_expect.csv", windows=CASES / "macro_windows.csv"):
     return run_module("macro_post", folder, VDD, MACRO_EXPECT=expect, MACRO_WINDOWS=windows)
-
-
-def write_rows(path, header, rows):
-    path.write_text(header + "\n" + "".join(row + "\n" for row in rows))
-    return path
-
-
-def write_wave(path, wave):
-    with open(path, "w") as stream:
-        stream.write(" " + " ".join(wave.names) + "\n")
-        for row in wave.data:
-            stream.write(" " + " ".join(f"{value: .9e}" for value in row) + "\n")
 
 
 # check known answers

@@ -8,7 +8,7 @@ import pytest
 from regfile.sleep_post import cold_start, sleep_current, wake_time
 from regfile.waves import read_wave
 
-from posts import fails, figures, run_module
+from posts import fails, figures, run_module, write_rows, write_wave
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sleep"
@@ -28,15 +28,7 @@ def run_post(folder=CASES, expect=CASES / "sleep_expect.csv", windows=CASES / "s
 
 
 def write_windows(path, rows):
-    path.write_text("name,start_ns,end_ns\n" + "".join(row + "\n" for row in rows))
-    return path
-
-
-def write_wave(path, wave):
-    with open(path, "w") as stream:
-        stream.write(" " + " ".join(wave.names) + "\n")
-        for row in wave.data:
-            stream.write(" " + " ".join(f"{value: .9e}" for value in row) + "\n")
+    return write_rows(path, "name,start_ns,end_ns", rows)
 
 
 # check known answers

@@ -4,15 +4,19 @@ The macro is a 16-word by 16-bit register file with two read ports (A and B) and
 
 ## Timing of one cycle
 
-Every input is sampled at the rising edge of CLK. The read addresses pass through latches that are transparent while CLK is low. The write address, WE and data go into rising-edge registers. The latch and register clocks are CKLB, an `inv_8` straight from the CLK pin, and CKL, one stage later. Every latch and register input first passes a slow inverter (0.8 um gates), which holds the sampled value past the closing clock. This gives a hold time of 0 ns at the pin against a kit flop on the same clock.
+Every input is sampled at the rising edge of CLK. The read addresses pass through latches (`rlatch`) that are transparent while CLK is low. The write address, WE and data go into rising-edge registers (`wflop`). The latch and register clocks are CKLB, an `inv_8` straight from the CLK pin, and CKL, one stage later. Every latch and register input first passes a slow inverter (`inv_slow`, 0.8 um gates), which holds the sampled value past the closing clock. This gives a hold time of 0 ns at the pin against a kit flop on the same clock.
 
 While CLK is high, RCLK (CLK AND NOT ISO, a NAND2 and an `inv_8` from the pin) enables the row NAND3 of each read port. The selected read wordlines rise, and FEN, the NAND of the two ports' active-low row selects, turns on the footers of every row that either port reads. The read bitlines discharge through the selected stacks, a skewed inverter senses each one, and the output latches are transparent. QA and QB are NOR(latch, ISO) drivers into 20 fF.
 
-While CLK is low, WCLK (NOT CLK AND NOT ISO) enables the write row NAND3, whose other inputs are the predecoded write address, and the low address pair's predecode includes the registered WE. A cycle with WE low therefore raises no write wordline. The registers' outputs pass two slow inverters (0.8 um gates), so the new write data and address reach the drivers and predecode only after the previous write wordline has fallen at the rising edge.
+While CLK is low, WCLK (NOT CLK AND NOT ISO) enables the write row NAND3, whose other inputs are the predecoded write address, and the low address pair's predecode includes the registered WE. A cycle with WE low therefore raises no write wordline. Each register's true output Q passes one long inverter (`inv_long`, 1.2 um gates) and its complement QN a second, slow one (`inv_slow`). DR and the write address therefore change only after the previous write wordline has fallen at the rising edge. The write hold, from that wordline at 10% of the supply to the first 10% movement of the next write's bitline pair, is at least 0.25 ns at every corner (write bench).
 
 The output latches close on OCLK, two stages from the pin. The precharge clock is NOR(CLK, OCLK) through an inverter. It turns precharge off straight from the rising edge, ahead of the read wordlines, and turns it on only after OCLK has closed the output latches.
 
-## Cell and array
+An output that holds a 1 dips toward 0 at every rising edge while its latch is open onto a bitline that is still precharged, and recovers when the read settles. The read bench measures how soon after CLK an output first moves (`output_hold_ns`, the CLK pin's rise to an output 10% of the supply away from its previous level).
+
+The macro accepts a CLK duty cycle from 45% to 55%. The sleep bench runs a 45% low phase, which shortens segment 1's ramp before the ready edge and the write that follows it. The macro bench runs a 45% high phase, which shortens the read and the output latch's window.
+
+## Cell and tile
 
 | device | type | size (W/L um) | reason |
 |---|---|---|---|
@@ -21,13 +25,19 @@ The output latches close on OCLK, two stages from the pin. The precharge clock i
 | write pair | nfet_01v8 | 0.55/0.15 | on WWL, to WBL and WBLB |
 | read stacks | nfet_01v8_lvt | 0.5/0.15 | access device on RWLA or RWLB at the bitline, data device on Q, ending on the row's VGND |
 
-The drawn unit is a tile of 2 rows by 4 bits with one 3 um nfet_01v8 footer a row. The array is 8 by 4 tiles, so each row has four footers in parallel. A stored 1 (Q high) discharges the read bitline. In a row that neither port reads, FEN is low, so every path from a read bitline to VSS has both its access device and its footer off. While the other port discharges its bitlines, an unread row's VGND can sink toward them through that port's off access devices, so the read bench's keeper case has the other port discharging.
+The drawn unit is a tile of 2 rows by 4 bits with one 3 um nfet_01v8 footer a row, drawn by `layout/tile.tcl` in Magic. The bit cell is 3.6 um by 4.7 um (16.9 um2), against the plan's estimate of 3.2 um by 3.0 um, and the tile is 17.2 um by 9.4 um (162.8 um2). The height is set by the stack of device bands (read strips, data gates, write wordline contacts, nMOS row, cross-coupling, pMOS row). Every read stack is drawn as the same horizontal LVT strip, at one pitch and in one orientation, so the two ports and every bit see equal devices. Keeping that orientation means the second row is not mirrored, so the rows do not share a supply rail. Each row has its own VSS and VPWR tracks, joined by metal1 straps in the footer column in the middle of the tile. Metal2 carries the row lines and metal1 the bitlines, and tiles abut on every side. The array is 8 by 4 tiles, so each row has four footers in parallel, about 69 um by 75 um in all.
+
+Every bench simulates the tile from its extraction (capacitance only). The extraction puts 2.1 to 2.3 fF of wiring on each read bitline and 4.7 to 5.9 fF on each row line per tile, against the 1.2 fF and 2.6 fF that the schematic estimated, and 75.2 fF in all.
+
+In a row that neither port reads, FEN is low, so every path from a read bitline to VSS has both its access device and its footer off. While the other port discharges its bitlines, an unread row's VGND can sink toward them through that port's off access devices, so the read bench's keeper case has the other port discharging. An idle row's VGND floats up toward the bitlines, and a read first pulls it down through the footers, which the tile's discharge bench includes.
 
 ## Isolation and sleep
 
 ISO from the sequencer is buffered in the header block on VDD (ISO and ISON). ISO gates RCLK and WCLK, so every read wordline, FEN and write wordline is held low in logic while ISO is high, and it is the second input of every output NOR. A small NMOS holder on VDD's ISO keeps each wordline, FEN and output low while VDDP is down. The WE register is not cleared by ISO. It loads at every rising edge, the ready edge included, and the write wordline clock is held off until ISO falls. ISO falls after CLK has risen at the ready edge, so the write clock is off when the gate opens, and a write launched on the ready edge takes place in the low phase that follows.
 
-RST_N, an asynchronous active-low reset on VDD, puts the sequencer in the sleep state (both segments off, ISO high, READY low). The sequencer turns segment 1 on at the first falling edge that sees SLEEP low. The next rising edge turns segment 2 on, drops ISO and raises READY. The rising edge that sees SLEEP high drops READY, raises ISO and turns both segments off, so CLK may stop at either level after it.
+RST_N, an asynchronous active-low reset on VDD, puts the sequencer in the sleep state (both segments off, ISO high, READY low). The sequencer turns segment 1 on at the first falling edge that sees SLEEP low. The next rising edge turns segment 2 on, drops ISO and raises READY. The rising edge that sees SLEEP high drops READY, raises ISO and turns both segments off, so CLK may stop at either level after it, or keep running.
+
+The sequencer gates its own clock while asleep. Two kit clock gates (`sky130_fd_sc_hd__dlclkp_1`), one on CLK for the rising-edge flops and one on its inverse for the falling-edge flop, are enabled while SLEEP is low or segment 1 is on. The falling-edge gate latches its enable while CLK is high, so the falling edge after SLEEP falls still reaches the segment 1 flop, and the wake still takes two edges. A clock that runs through sleep costs 2.6 uA at ff_hot in the sleepclk bench, counting the sequencer, the header and the clock tree, against 5.6 uA before the gates were added.
 
 | header part | device | size |
 |---|---|---|
@@ -37,18 +47,33 @@ RST_N, an asynchronous active-low reset on VDD, puts the sequencer in the sleep 
 
 The header was sized with scratch benches of its own, which are not committed (an ideal capacitor and current source stood in for the periphery there). In those runs high-Vt segments leaked about 20 pA/um at ff_hot against 90 nA/um for the standard device, and segment 1 brought VDDP from 0 V to 95% in 3.37 ns at ss_cold, measured from SEG1_N, with its own 26.8 pF of decoupling, 12 pF of periphery and 5 mA of short-circuit current on VDDP.
 
+### Where the sleep current flows
+
+The table splits the sleep current with CLK stopped low and VDDP discharged, after 3 us of sleep. It comes from scratch copies of the sleep bench, at ff_hot and fs_hot, with a zero-volt source in series with each block's supply pin. These decks are not committed. The holders draw nothing from VDD, because the lines they hold are already at 0 V with VDDP down, so their gate drive is counted in the header's ISO buffers.
+
+| corner | array | header and ISO buffers | sequencer | whole macro |
+|---|---|---|---|---|
+| ff_hot, 1.98 V, 100 C | 1.686 uA | 0.040 uA | 0.006 uA | 1.732 uA |
+| fs_hot, 1.62 V, 100 C | 2.060 uA | 0.030 uA | 0.003 uA | 2.093 uA |
+
+The array is 97% of the sleep current, about 6.6 nA a cell at ff_hot and 8.0 nA at fs_hot. fs_hot is therefore the worst corner for sleep current, although the specification's row is at ff_hot. A running clock adds about 2.5 uA at ff_hot (sleepclk bench).
+
 ## Benches
 
 | bench | circuit | figures |
 |---|---|---|
-| read | whole periphery, sequencer and header, with an array whose far tile row (rows 14 and 15) and far tile column (bits 12 to 15) are drawn and whose other cells are their capacitance. Cold wake, then both ports on row 15 with every bit discharging, the keeper case on each port (a 0 on row 14 under every other row at 1, the other port discharging on row 15), and reads that flip every output both ways | access_ns, wrong_bits |
-| write | same circuit, three writes of opposite data to all 16 bits of row 15 | write_ns, failed_writes |
-| macro | whole macro, 5,400 devices with the bench's flops. Cold wake from VDDP at 0 V with the WE register and output latches tipped high, a read and a write on the ready edge, checkerboard and inverse to every word with both ports read every cycle, two cycles with WE low on words whose data differ from the bitlines, ten cycles of seeded random traffic, sleep with CLK stopped high, a wake with a read and a write on the ready edge, sleep with CLK stopped low, a third wake with a read and a write, every word on both ports | errors, power_mw, ready_ns, wake_errors, retention_errors, sleep_ua, inrush_ma |
+| macro | whole macro, about 4,900 devices with the bench's input buffers. Starts asleep, wakes in two edges, a read and a write on the ready edge, checkerboard and inverse to every word with both ports reading words already written, two cycles with WE low on words whose data differ from the bitlines, ten cycles of seeded random traffic, read-back of the last two writes | errors, power_mw |
+| sleep | whole macro. Starts asleep with VDDP at 0 V and the sequencer, the header's gates and the ISO buffers at their reset values, checks that VDDP is below 0.1 V at the falling edge that starts the first wake, a read and a write on that ready edge, 50 us of sleep with CLK stopped high, a wake with a read and a write, 1 us of sleep with CLK stopped low, a wake with a read and a write, every word on both ports | ready_ns, wake_errors, retention_errors, sleep_ua, inrush_ma, cold_vddp_mv |
+| read | about 2,200 devices. CLK pin through a kit clock buffer, clock tree with its left-out loads as capacitance, address latches launched from kit flops, read predecode and row drivers, header and sequencer, the far tile row and far tile column of the array drawn, every read column. Cold wake, both ports on row 15 with every bit discharging, the keeper case on each port, reads that flip every output both ways | access_ns, wrong_bits, output_hold_ns |
+| write | about 900 devices. Write registers launched from kit flops, write predecode and row drivers, rows 14 and 15 with whole write columns on two bits, two rows written back to back with opposite data | write_ns, failed_writes, write_hold_ns |
+| column | one read column of 16 cells under mismatch, each stack and footer its own instance, the other 15 bits of the read row discharging through the same four footers, the keeper case, a read of a 1, a write of one cell against its pull-up | keeper_margin_mv, trip_ns, write_ns, bounce_mv, trip_mv |
+| sleepclk | sequencer, header and clock tree asleep with CLK running at 100 MHz | sleep_ua |
 | hnm | one cell's butterfly, DC, 30 mismatch samples at ss_cold | hnm_mv |
+| tile_read (signoff/tile.toml) | four extracted tiles along a row and the rest of the column, one read of a 1 with all 32 stacks of the row on | discharge time to the sense trip |
 
-Every output is sampled 4.5 ns after its edge and again at the next rising edge. The macro bench's first sleep stops CLK high for 50 us, and the measurement fails the run if VDDP has not settled by its end, and its second stops CLK low for 1 us. The read on the ready edge flips every output, so access_ns includes its later RCLK.
+Every output is sampled 4.5 ns after its edge and again at the next rising edge. The sleep bench's measurement fails the run if VDDP has not settled by the end of the first sleep. Every transient bench starts with `uic` from its initial conditions, because the operating point with a preset array took most of the run, and uses KLU. The whole-macro benches also use device bypass, which cut a read deck's run time by 17% with the same number of time points.
 
-The output latches open two stages after each rising edge while the bitlines are still precharged, so an output that holds a 1 dips toward 0 and recovers in every cycle. The outputs hold their previous value for about that delay after CLK rises. The power figure includes these transitions. Every bench starts with `uic` from its initial conditions, because the operating point with a preset array took most of the run, and uses KLU.
+The whole-macro benches drive their inputs from kit buffers whose inputs change just after each rising edge, about as late as a kit flop's outputs would. Thirty flops would add 600 devices that switch at every edge to runs that cost about 0.25 s of CPU a time point. The hold race at the inputs is simulated in the read and write benches, which keep the kit flops.
 
 ## Departures from the first plan
 
@@ -58,4 +83,7 @@ The output latches open two stages after each rising edge while the bitlines are
 | WE register cleared while ISO is high | WE register loads freely, write clock gated by ISO | a write on the ready edge was lost |
 | latches close on an early tap with delay on the inputs | CKLB straight from the pin, slow input inverters | the early tap closed 0.5 ns after the pin and the address raced through at tt |
 | SEG1 over 100 um | SEG1 840 um of high-Vt device | the ramp at ss_cold with 39 pF needed about 7 ohm in the header's sizing runs |
-| read bench of about 1,500 transistors, write bench of about 800 | about 3,000 each, with the whole periphery | one harness serves all three transient benches |
+| read bench of about 1,500 transistors, write bench of about 800 | about 2,200 and 900 | the read bench keeps every read column, because with stand-ins for 24 of them it drew less than half the VDDP current at a read edge and read 4 to 6% fast |
+| rows share supply rails | each row of the tile has its own rails | mirroring the second row would flip its read stacks |
+| bit cell of 3.2 um by 3.0 um | 3.6 um by 4.7 um | the stacked device bands under the logic rules |
+| whole-macro benches launch inputs from kit flops | kit buffers timed to the clock | 600 fewer devices in the two longest benches |
