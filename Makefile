@@ -56,26 +56,26 @@ check: deps netlist test
 	exit $$status
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
+# Each run has a folder of its own, so a crossing run never empties a CI run's folder.
 CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowvdd ff_hot_highrc
 CROSSING_BENCHES := read write column hnm sleepclk
 SLEEP_CORNERS := tt_hot_highvdd ss_hot_highvdd sf_hot_highvdd fs_hot_highvdd
 crossings: deps netlist
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
+	  for bench in $(CROSSING_BENCHES) tile_read; do \
+	    config=crossings/crossings.toml; [ $$bench = tile_read ] && config=crossings/tile.toml; \
 	    echo "== $$bench at $$corner"; \
-	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	    $(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/run.$$bench.$$corner \
 	      > build/crossings/$$bench.$$corner.log 2>&1; \
 	    grep -E "^$$bench " build/crossings/$$bench.$$corner.log || echo "$$bench at $$corner: no figures, see build/crossings/$$bench.$$corner.log"; \
 	  done; \
-	  echo "== tile_read at $$corner"; \
-	  $(SIGNOFF) sim crossings/tile.toml tile_read --corner $$corner > build/crossings/tile_read.$$corner.log 2>&1; \
-	  grep -E "^tile_read " build/crossings/tile_read.$$corner.log || echo "tile_read at $$corner: no figures"; \
 	done
 	@for corner in $(SLEEP_CORNERS); do \
 	  echo "== sleep at $$corner"; \
-	  $(SIGNOFF) sim crossings/crossings.toml sleep --corner $$corner > build/crossings/sleep.$$corner.log 2>&1; \
-	  grep -E "^sleep " build/crossings/sleep.$$corner.log || echo "sleep at $$corner: no figures"; \
+	  $(SIGNOFF) sim crossings/crossings.toml sleep --corner $$corner -j 1 --out build/crossings/run.sleep.$$corner \
+	    > build/crossings/sleep.$$corner.log 2>&1; \
+	  grep -E "^sleep " build/crossings/sleep.$$corner.log || echo "sleep at $$corner: no figures, see build/crossings/sleep.$$corner.log"; \
 	done
 
 clean:

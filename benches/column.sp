@@ -34,6 +34,7 @@ XDWEN wen_in wen vddp 0 inv_8
 XDDR dr_in dr vddp 0 inv_2
 XDDRN dr dr_n vddp 0 inv_2
 XLOW low_in low vddp 0 inv_1
+XHIGH low high vddp 0 inv_1
 
 * measured column, port A with its read periphery and port B as the coupled neighbour
 * Rows 0 to 2 read and write, every other row holds a 1 on a footer that is off.
@@ -53,7 +54,8 @@ X12 low wbl wblb low rbla low rblb vgnd12 vpwr 0 bitcell
 X13 low wbl wblb low rbla low rblb vgnd13 vpwr 0 bitcell
 X14 low wbl wblb low rbla low rblb vgnd14 vpwr 0 bitcell
 X15 low wbl wblb low rbla low rblb vgnd15 vpwr 0 bitcell
-XCA rbla pch_n low low low qa vddp 0 column
+* output latch transparent, as in the high phase of a read
+XCA rbla pch_n high low low qa vddp 0 column
 XPB rblb pch_n vddp vddp sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWD dr dr_n wen wbl wblb vddp 0 write_driver
 
@@ -152,7 +154,7 @@ CWBLB wblb 0 18f
 CQA qa 0 20f
 
 * sense trip, measured after the transient by forcing the bitline
-Vtrip trip 0 0
+Vtrip trip 0 PWL(0 0 1 0)
 Rtrip trip rbla 1e12
 
 * cell contents: 0 on row 0, 1 elsewhere on the measured bit, 1 across row 1
@@ -168,20 +170,6 @@ Rtrip trip rbla 1e12
 .ic v(xr1b10.q)={vdd} v(xr1b10.qb)=0 v(xr1b11.q)={vdd} v(xr1b11.qb)=0 v(xr1b12.q)={vdd} v(xr1b12.qb)=0
 .ic v(xr1b13.q)={vdd} v(xr1b13.qb)=0 v(xr1b14.q)={vdd} v(xr1b14.qb)=0 v(xr1b15.q)={vdd} v(xr1b15.qb)=0
 .ic v(vpwr)={vdd} v(vddp)={vdd} v(rbla)={vdd} v(rblb)={vdd} v(wbl)={vdd} v(wblb)={vdd}
-
-* the same states as a starting point for the trip's DC sweep, which converges slowly without
-.nodeset v(x0.q)=0 v(x0.qb)={vdd}
-.nodeset v(x1.q)={vdd} v(x1.qb)=0 v(x2.q)={vdd} v(x2.qb)=0 v(x3.q)={vdd} v(x3.qb)=0
-.nodeset v(x4.q)={vdd} v(x4.qb)=0 v(x5.q)={vdd} v(x5.qb)=0 v(x6.q)={vdd} v(x6.qb)=0
-.nodeset v(x7.q)={vdd} v(x7.qb)=0 v(x8.q)={vdd} v(x8.qb)=0 v(x9.q)={vdd} v(x9.qb)=0
-.nodeset v(x10.q)={vdd} v(x10.qb)=0 v(x11.q)={vdd} v(x11.qb)=0 v(x12.q)={vdd} v(x12.qb)=0
-.nodeset v(x13.q)={vdd} v(x13.qb)=0 v(x14.q)={vdd} v(x14.qb)=0 v(x15.q)={vdd} v(x15.qb)=0
-.nodeset v(xr1b1.q)={vdd} v(xr1b1.qb)=0 v(xr1b2.q)={vdd} v(xr1b2.qb)=0 v(xr1b3.q)={vdd} v(xr1b3.qb)=0
-.nodeset v(xr1b4.q)={vdd} v(xr1b4.qb)=0 v(xr1b5.q)={vdd} v(xr1b5.qb)=0 v(xr1b6.q)={vdd} v(xr1b6.qb)=0
-.nodeset v(xr1b7.q)={vdd} v(xr1b7.qb)=0 v(xr1b8.q)={vdd} v(xr1b8.qb)=0 v(xr1b9.q)={vdd} v(xr1b9.qb)=0
-.nodeset v(xr1b10.q)={vdd} v(xr1b10.qb)=0 v(xr1b11.q)={vdd} v(xr1b11.qb)=0 v(xr1b12.q)={vdd} v(xr1b12.qb)=0
-.nodeset v(xr1b13.q)={vdd} v(xr1b13.qb)=0 v(xr1b14.q)={vdd} v(xr1b14.qb)=0 v(xr1b15.q)={vdd} v(xr1b15.qb)=0
-.nodeset v(vpwr)={vdd} v(vddp)={vdd} v(rbla)={vdd} v(rblb)={vdd} v(wbl)={vdd} v(wblb)={vdd}
 
 .option klu
 .tran 0.01n 28n 0 0.2n uic
@@ -206,17 +194,19 @@ meas tran q_end find v(x2.q) at=27.9n
 meas tran qb_end find v(x2.qb) at=27.9n
 
 * find the sense inverter's trip with this sample's devices
-* The forcing resistor is altered in place, so the sample's mismatch holds.
+* The forcing resistor is altered in place, so the sample's mismatch holds. A 25 mV/ns ramp
+* gave a trip 14 mV above a DC sweep in one sample, at a quarter of the sweep's run time.
 alter rtrip 1e-3
-dc vtrip 0.4 1.4 10m
-meas dc trip when v(xca.so)=$&tran1.half fall=1
+alter @vtrip[pwl] = [ 0 0.5 1n 0.5 41n 1.5 ]
+tran 0.05n 41n 0 0.5n uic
+meas tran trip find v(rbla) when v(xca.so)=$&tran1.half fall=1
 setplot tran1
 
 * time the read of a 1 to the trip
 * A bitline that never reaches the trip counts as the whole 5 ns evaluation.
 let to_trip = 5
-if read_low < dc1.trip
-  meas tran sense_at when v(rbla)=$&dc1.trip fall=1 from=15.1n
+if read_low < tran2.trip
+  meas tran sense_at when v(rbla)=$&tran2.trip fall=1 from=15.1n
   let to_trip = (sense_at - rwl_rise) * 1e9
 end
 
@@ -229,9 +219,9 @@ if (q_end < low_level) & (qb_end > high_level)
   let write_time = (max(q_low, qb_high) - wwl_rise) * 1e9
 end
 
-let margin = (keep_low - dc1.trip) * 1000
+let margin = (keep_low - tran2.trip) * 1000
 let bounce_mv = bounce * 1000
-let trip_mv = dc1.trip * 1000
+let trip_mv = tran2.trip * 1000
 echo "keeper_margin_mv = $&margin"
 echo "trip_ns = $&to_trip"
 echo "write_ns = $&write_time"

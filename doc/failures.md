@@ -25,3 +25,18 @@ In the first write bench every write failed, and every stored 1 sat at 1.61 V. U
 
 ## Array supply turned into a parameter
 Every stored 1 still sat near 1.6 V after the initial-condition fix, every write left its 1 lower than the last, and cells without a preset stayed at 0 V on both nodes. ngspice's expanded listing showed the cells' pull-ups on a node named `xdut.xcore.{vdd}`. signoff defines the parameter `vdd`, and ngspice's HSPICE mode read the net VDD in the core's long array instance line as that parameter, so the array got a floating local node for its supply. Moving VDD within the line did not help. The always-on supply is now VPWR in every netlist and bench, and `tests/test_netlists.py` fails on any net named vdd. The first read figure (1.09 ns) came from the array in this state and is not used.
+
+## The cold wake was not cold
+Every wake that the benches checked started with VDDP near the supply. Under `uic` every node without an initial condition starts at 0 V, so the header's segment gates started low, both segments conducted at t = 0, and VDDP reached the supply within 0.5 ns with a spike of 100 to 230 mA. At ss_cold the header leaks more than the periphery, so VDDP then stayed up through the whole sleep. The harnesses now start the sequencer's outputs, the segment gate drivers and the ISO buffers at their reset values, and the sleep bench fails unless VDDP is below 0.1 V at the falling edge that starts the first wake.
+
+## Cell presets lost with the extracted tile
+Once the tile was simulated from its extraction, the whole-macro runs stopped at once with ".ic syntax error". The extraction is flat and names a cell's storage node `xc0_1_q` where the schematic had `xc0_1.q`, and signoff renames probes only in the deck's top level, not in the array's nested instances. The stimulus generator now writes the extracted names for every cell inside a tile.
+
+## Write hold of 0.09 ns at ff_hot
+With the extracted tile, the next write's bitlines moved 0.09 ns after the previous write wordline fell at ff_hot, against a floor of 0.1 ns. The register's first output inverter sets when a write driver's pull-down turns on. It is now `inv_long`, with 1.2 um gates in place of 0.8 um, which gives 0.25 ns there and adds 9 ps to the write.
+
+## Reduced read bench read fast
+The first reduced read bench stood in for 24 read columns with a precharge device and capacitance. It drew 2.2 mA from VDDP at a read edge where the whole periphery draws 5.5 to 5.9 mA, so VDDP drooped less and access read 4 to 6% fast. The bench now has every read column, and its figures are within 3% of the whole-periphery deck or above it.
+
+## Negative setup slack from the clock gates
+With the stock clock tree settings, the routed sequencer missed setup by 0.328 ns at the slow corner. The tree builder treated each clock gate as a sink with insertion delay and put about 1 ns of buffers on the falling-edge branch, which left too little of the half cycle for SEG1_N. The flow now sets `CTS_ARGS` to build the tree without insertion delay or dummy loads.
