@@ -227,5 +227,6 @@ echo "trip_ns = $&to_trip"
 echo "write_ns = $&write_time"
 echo "bounce_mv = $&bounce_mv"
 echo "trip_mv = $&trip_mv"
+rusage all
 .endc
 .end

@@ -35,6 +35,7 @@ alter rfq 1e12
 alter rfqb 1e-3
 dc vfqb 0 $&supply 5m
 wrdata hnm_force_qb.txt v(x1.q) v(x1.qb)
+rusage all
 .endc
 
 .end

@@ -51,5 +51,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata sleepclk_wave.txt v(clk) v(vddp) v(seg1_n) v(seg2_n) v(iso) v(ready) i(vmacro)
+rusage all
 .endc
 .end

@@ -258,6 +258,7 @@ if failed = 0
 else
   echo tile_read: a measure failed so there is no figure
 end
+rusage all
 .endc
 
 .end
