@@ -45,4 +45,4 @@ With the stock clock tree settings, the routed sequencer missed setup by 0.328 n
 After a write followed by a cycle with WE low, the low write bitline sat at -0.2 V for the whole sleep. Once WEN fell, nothing held the low side of the pair, and the falling WEN and data gates of the driver's pull-down stack kicked it below ground through their gate-drain capacitance. Every unselected cell's write device on that bitline then saw 0.2 V of gate drive. Each write driver now has a cross-coupled pair of minimum nfets that holds the low bitline at VSS, and write time and write hold moved by less than 2%.
 
 ## Stop and resume disturbed the preset array
-The sleep bench first timed its phases apart with `stop when` and `resume`. With the stop in the run, one word written on the ready edge came back wrong after the sleep in bits that its power-up value had, a different subset in each run, and the stopped-clock sleep drew 25 to 51 uA at tt. The same deck without the stop kept every bit from the write to the end of the run. The resume re-applied part of the initial conditions. The whole-macro benches now run their transient in one piece and report the run's cost with `rusage` at the end.
+The sleep bench first timed its phases apart with `stop when` and `resume`. With the stop in the run, one word written on the ready edge came back wrong after the sleep in bits that its power-up value had, a different subset in each run, and the stopped-clock sleep drew 25 to 51 uA at tt. The same deck without the stop kept every bit from the write to the end of the run at tt. The flipped bits were always among those where the word's power-up value differs from the written one, which points to the resume re-applying part of the initial conditions. The whole-macro benches now run their transient in one piece and report the run's cost with `rusage` at the end.
