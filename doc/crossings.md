@@ -44,39 +44,39 @@ Access is timed from the CLK pin to valid data on both ports, with the periphery
 
 ## Write
 
+These runs were made again after each write driver gained its cross-coupled holders on the low bitline (commit c3600f5), and the CI-corner figures are those of the same runs (`signoff sim signoff/regfile.toml write --corner C`) on that commit.
+
 | bench | corner | figure | value | limit | result | CI corner |
 |---|---|---|---|---|---|---|
-| write | ss_cold_lowrc, -40 C | write_ns | 0.339 | at most 3 | met | 0.339 (ss_cold) |
-| write | ss_cold_lowrc, 100 C | write_ns | 0.335 | at most 3 | met | 0.335 (ss_cold) |
-| write | ss_cold_lowrc, -40 C | write_hold_ns | 0.643 | at least 0.1 | met | 0.643 (ss_cold) |
-| write | ss_cold_lowrc, 100 C | write_hold_ns | 0.746 | at least 0.1 | met | 0.746 (ss_cold) |
-| write | ss_cold_lowrc, both | failed_writes | 0 | 0 | met | 0 |
-| write | ff_hot_lowvdd, -40 C | write_ns | 0.216 | at most 3 | met | 0.153 (ff_hot), 0.269 (fs_hot) |
-| write | ff_hot_lowvdd, 100 C | write_ns | 0.224 | at most 3 | met | 0.167 (ff_hot), 0.288 (fs_hot) |
-| write | ff_hot_lowvdd, -40 C | write_hold_ns | 0.459 | at least 0.1 | met | 0.253 (ff_hot), 0.544 (fs_hot) |
-| write | ff_hot_lowvdd, 100 C | write_hold_ns | 0.570 | at least 0.1 | met | 0.311 (ff_hot), 0.611 (fs_hot) |
-| write | ff_hot_lowvdd, both | failed_writes | 0 | 0 | met | 0 |
-| write | ff_hot_highrc, -40 C | write_ns | 0.153 | at most 3 | met | 0.153 (ff_hot) |
-| write | ff_hot_highrc, 100 C | write_ns | 0.167 | at most 3 | met | 0.167 (ff_hot) |
-| write | ff_hot_highrc, -40 C | write_hold_ns | 0.253 | at least 0.1 | met | 0.253 (ff_hot) |
-| write | ff_hot_highrc, 100 C | write_hold_ns | 0.311 | at least 0.1 | met | 0.311 (ff_hot) |
-| write | ff_hot_highrc, both | failed_writes | 0 | 0 | met | 0 |
+| write | ss_cold_lowrc, -40 C | write_ns | 0.336 | at most 3 | met | 0.336 (ss_cold) |
+| write | ss_cold_lowrc, 100 C | write_ns | 0.326 | at most 3 | met | 0.326 (ss_cold) |
+| write | ss_cold_lowrc, -40 C | write_hold_ns | 0.644 | at least 0.1 | met | 0.644 (ss_cold) |
+| write | ss_cold_lowrc, 100 C | write_hold_ns | 0.748 | at least 0.1 | met | 0.748 (ss_cold) |
+| write | ff_hot_lowvdd, -40 C | write_ns | 0.214 | at most 3 | met | 0.152 (ff_hot), 0.267 (fs_hot) |
+| write | ff_hot_lowvdd, 100 C | write_ns | 0.222 | at most 3 | met | 0.165 (ff_hot), 0.283 (fs_hot) |
+| write | ff_hot_lowvdd, -40 C | write_hold_ns | 0.460 | at least 0.1 | met | 0.254 (ff_hot), 0.545 (fs_hot) |
+| write | ff_hot_lowvdd, 100 C | write_hold_ns | 0.571 | at least 0.1 | met | 0.313 (ff_hot), 0.613 (fs_hot) |
+| write | ff_hot_highrc, -40 C | write_ns | 0.152 | at most 3 | met | 0.152 (ff_hot) |
+| write | ff_hot_highrc, 100 C | write_ns | 0.165 | at most 3 | met | 0.165 (ff_hot) |
+| write | ff_hot_highrc, -40 C | write_hold_ns | 0.254 | at least 0.1 | met | 0.254 (ff_hot) |
+| write | ff_hot_highrc, 100 C | write_hold_ns | 0.313 | at least 0.1 | met | 0.313 (ff_hot) |
+| write | every crossing, both | failed_writes | 0 | 0 | met | 0 |
 
 ## Read column
 
-Nominal figures, without mismatch.
+Nominal figures, without mismatch, made again after the column bench took its sense trip from a ramp with the output latch held transparent (commit c3600f5). The CI corners judge these rows as mean plus or minus three sigma of 30 samples, and those figures are in the project's overview.
 
-| bench | corner | figure | value | limit | result | CI corner |
-|---|---|---|---|---|---|---|
-| column | ss_cold_lowrc | keeper_margin_mv | 517.8 | at least 0 | met (nominal) | 517.8 (ss_cold) |
-| column | ss_cold_lowrc | trip_ns | 0.310 | at most 0.8 | met (nominal) | 0.310 (ss_cold) |
-| column | ss_cold_lowrc | write_ns | 0.134 | at most 1.5 | met (nominal) | 0.134 (ss_cold) |
-| column | ff_hot_lowvdd | keeper_margin_mv | 551.5 | at least 0 | met (nominal) | 756.2 (ff_hot), 423.1 (fs_hot) |
-| column | ff_hot_lowvdd | trip_ns | 0.267 | at most 0.8 | met (nominal) | 0.225 (ff_hot), 0.310 (fs_hot) |
-| column | ff_hot_lowvdd | write_ns | 0.101 | at most 1.5 | met (nominal) | 0.076 (ff_hot), 0.135 (fs_hot) |
-| column | ff_hot_highrc | keeper_margin_mv | 756.2 | at least 0 | met (nominal) | 756.2 (ff_hot) |
-| column | ff_hot_highrc | trip_ns | 0.225 | at most 0.8 | met (nominal) | 0.225 (ff_hot) |
-| column | ff_hot_highrc | write_ns | 0.076 | at most 1.5 | met (nominal) | 0.076 (ff_hot) |
+| bench | corner | figure | value | limit | result |
+|---|---|---|---|---|---|
+| column | ss_cold_lowrc | keeper_margin_mv | 640.3 | at least 0 | met (nominal) |
+| column | ss_cold_lowrc | trip_ns | 0.360 | at most 0.8 | met (nominal) |
+| column | ss_cold_lowrc | write_ns | 0.133 | at most 1.5 | met (nominal) |
+| column | ff_hot_lowvdd | keeper_margin_mv | 628.6 | at least 0 | met (nominal) |
+| column | ff_hot_lowvdd | trip_ns | 0.294 | at most 0.8 | met (nominal) |
+| column | ff_hot_lowvdd | write_ns | 0.100 | at most 1.5 | met (nominal) |
+| column | ff_hot_highrc | keeper_margin_mv | 795.8 | at least 0 | met (nominal) |
+| column | ff_hot_highrc | trip_ns | 0.235 | at most 0.8 | met (nominal) |
+| column | ff_hot_highrc | write_ns | 0.076 | at most 1.5 | met (nominal) |
 
 ## Bit cell hold margin
 
@@ -112,9 +112,9 @@ Read wordline rise to the sense trip on a 16-row read bitline, with the drawn ti
 
 Every block works at every crossing, and every figure meets its limit, the column and hold-margin figures as nominal values.
 
-The two crossings of parasitics against transistors gave the figures of ss_cold and ff_hot to the last printed digit, except read access at ss_cold_lowrc and -40 C, which is 0.8 ps slower than at ss_cold. The R and C corner selects only the kit's resistor and capacitor models. The extracted tile's wire capacitance is a set of plain capacitors at Magic's nominal values, and the estimated wire loads of the benches are plain capacitors too, so neither follows the corner. The only kit passives in these benches are the poly resistors of the kit tie cells that hold fixed inputs in the read and write benches, and the two on the read address account for the 0.8 ps. You should therefore read ss_cold_lowrc and ff_hot_highrc as repeats of ss_cold and ff_hot. The crossing of passives against transistors has not been exercised on the extracted tile.
+The two crossings of parasitics against transistors gave the figures of ss_cold and ff_hot to the last printed digit, except read access at ss_cold_lowrc and -40 C, which is 0.8 ps slower than at ss_cold. The R and C corner selects only the kit's resistor and capacitor models. The extracted tile's wire capacitance is a set of plain capacitors at Magic's nominal values, and the estimated wire loads of the benches are plain capacitors too, so neither follows the corner. The only kit passives in these benches are the poly resistors of the kit tie cells that hold fixed inputs in the read and write benches, and the two on the read address account for the 0.8 ps. You should therefore read ss_cold_lowrc and ff_hot_highrc as repeats of ss_cold and ff_hot. The crossing of passives against transistors has not been exercised on the extracted tile, and it stands in signoff/pending for that reason.
 
-The one crossing that differs from a CI corner is ff_hot_lowvdd. Its figures lie between those of ff_hot and fs_hot, except the nominal hold margin, which is below both. Against ff_hot, read access moved most, from 1.237 to 1.672 ns at 100 C (35% slower), and write time moved by the same share (0.167 to 0.224 ns). The read that sets access is the one launched on the ready edge at every corner run here, 0.37 to 0.70 ns behind the slowest later read of the same run (1.18 ns at ff_hot_lowvdd and 100 C), because RCLK waits for ISO to fall. The later reads moved by the same 35%. The tile's bitline discharge moved from 0.294 to 0.367 ns, so the bitline accounts for under a fifth of the 0.43 ns that read access gained, and the rest is the gates of the clock tree, decoder, sense and output at the lower supply. The keeper margin fell from 756 to 551 mV, because the bitline's lowest level and the sense trip both scale with the supply. The nominal hold margin fell from 678 to 608 mV (627 mV at fs_hot), still above the 596 mV of sf_hot, which stays the lowest. Write hold rose from 0.253 to 0.459 ns at -40 C. In the write waveforms the previous wordline's fall through 10% of the supply moved from 0.466 to 0.630 ns after the clock edge, and the first movement of the next data on the write bitlines from 0.720 to 1.089 ns, so the next data, which passes the slow inverters before the write drivers, is delayed more at the low supply than the wordline's fall. Sleep current with CLK running fell from 2.56 to 1.98 uA, close to the supply ratio. The current is mostly the clock's switching rather than leakage, as ss_cold at -40 C, where leakage is negligible, still draws 1.74 uA.
+The one crossing that differs from a CI corner is ff_hot_lowvdd. Its figures lie between those of ff_hot and fs_hot, except the nominal hold margin, which is below both. Against ff_hot, read access moved most, from 1.237 to 1.672 ns at 100 C (35% slower), and write time by about as much (0.165 to 0.222 ns). The read that sets access is the one launched on the ready edge at every corner run here, 0.37 to 0.70 ns behind the slowest later read of the same run (1.18 ns at ff_hot_lowvdd and 100 C), because RCLK waits for ISO to fall. The later reads moved by the same 35%. The tile's bitline discharge moved from 0.294 to 0.367 ns, so the bitline accounts for under a fifth of the 0.43 ns that read access gained, and the rest is the gates of the clock tree, decoder, sense and output at the lower supply. The nominal keeper margin is 629 mV there, against 796 mV at the same process and 1.98 V (ff_hot_highrc), because the bitline's lowest level and the sense trip both scale with the supply. The nominal hold margin fell from 678 to 608 mV (627 mV at fs_hot), still above the 596 mV of sf_hot, which stays the lowest. Write hold rose from 0.254 to 0.460 ns at -40 C. In the write waveforms the previous wordline's fall through 10% of the supply moved from 0.466 to 0.630 ns after the clock edge, and the first movement of the next data on the write bitlines from 0.720 to 1.089 ns, so the next data, which passes the slow inverters before the write drivers, is delayed more at the low supply than the wordline's fall. Sleep current with CLK running fell from 2.56 to 1.98 uA, close to the supply ratio. The current is mostly the clock's switching rather than leakage, as ss_cold at -40 C, where leakage is negligible, still draws 1.74 uA.
 
 ## Sleep current at every process corner, 1.98 V, 100 C
 
