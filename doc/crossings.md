@@ -20,9 +20,9 @@ signoff sim crossings/crossings.toml hnm --corner ss_cold_lowrc --samples 0 -j 1
 signoff sim crossings/tile.toml tile_read --corner ss_cold_lowrc -j 1 --out build/crossings/run.tile_read.ss_cold_lowrc
 ```
 
-The benches were read, write, column, hnm, sleepclk and tile_read, each at the three corners. The target gives `--samples 0` to every bench. Here it was given to column and hnm alone, the only benches with sampled rows, so the other figures are unchanged by it. The sleep runs of the same target were not made here.
+The benches were read, write, column, hnm, sleepclk and tile_read, each at the three corners, and the whole-macro sleep bench at the four high-supply hot corners. The target gives `--samples 0` to every bench, and the first runs gave it to column and hnm alone, the only benches with sampled rows, so the other figures are unchanged by it.
 
-The crossing runs started at commit ef339f4 with a clean working tree. While they ran, the working tree took uncommitted changes that were then committed as ed8b37f. Those change the whole-macro harness, the order of the benches in CI, the stimulus generator and comments, and none of the files that these six benches read apart from a comment in the slow inverter's cell, so every figure below holds for both commits. The CI-corner figures in the last column of each table were made next, from the same files, with the same commands through `crossings/crossings.toml` and `crossings/tile.toml`, which hold the CI corners too. They are logged as `build/crossings/ci.BENCH.CORNER.log`. For read and write they are newer than the figures under Results in the project's overview, which were made before the tile was drawn. The 18 crossing runs took 1,125 s of CPU (about 11 minutes of wall time in two lanes). When the last of them ended, the working tree held an uncommitted change to the design failure notes, which no bench reads.
+The crossing runs started at commit ef339f4 with a clean working tree. While they ran, the working tree took uncommitted changes that were then committed as ed8b37f. Those change the whole-macro harness, the order of the benches in CI, the stimulus generator and comments, and none of the files that these six benches read apart from a comment in the slow inverter's cell, so every figure below holds for both commits. The CI-corner figures in the last column of each table were made next, from the same files, with the same commands through `crossings/crossings.toml` and `crossings/tile.toml`, which hold the CI corners too. They are logged as `build/crossings/ci.BENCH.CORNER.log`. The write and column runs were made again on commit c3600f5, after the write driver and the column bench changed, as their sections say. The 18 crossing runs took 1,125 s of CPU (about 11 minutes of wall time in two lanes). When the last of them ended, the working tree held an uncommitted change to the design failure notes, which no bench reads.
 
 Note that the column and hnm rows are judged as mean minus three sigma of 30 mismatch samples. With `--samples 0` these benches give the nominal figure, and signoff judges no row. The results below hold those nominal figures to the row's limit as a check of the design point only.
 
@@ -118,11 +118,15 @@ The one crossing that differs from a CI corner is ff_hot_lowvdd. Its figures lie
 
 ## Sleep current at every process corner, 1.98 V, 100 C
 
-The whole-macro sleep bench has not been run at these corners yet. The row's limit is 10 uA. The fast corner at this supply and temperature is ff_hot, which CI runs.
+The whole-macro sleep bench ran at the four process corners that CI does not run at this supply and temperature, on commit 517cf22 (`signoff sim crossings/crossings.toml sleep --corner C`, logged as `build/crossings/sleep.C.log`). The fast corner, ff_hot, is a CI corner. Every run woke from VDDP at 0 V, read and wrote on each ready edge and read every word on both ports with no wrong bit.
 
-| corner | sleep_ua | limit (uA) |
-|---|---|---|
-| tt_hot_highvdd | | 10 |
-| ss_hot_highvdd | | 10 |
-| sf_hot_highvdd | | 10 |
-| fs_hot_highvdd | | 10 |
+At tt and sf the sleep bench's own check failed the run, because VDDP was still falling at the end of the 50 us sleep (9.8 mV and 5.2 mV over the last microsecond), with the header's leakage and the periphery's nearly balanced. The current in the table for those two corners is read off the run's waveform 100 ns before the sleep ends, and it is not a settled figure. The current is nearly flat there (it changed by 0.05% and 0.02% over 500 ns), because it is the array's leakage from VDD and not VDDP's discharge.
+
+| corner | sleep_ua | VDDP at the end (V) | settled | limit (uA) |
+|---|---|---|---|---|
+| tt_hot_highvdd | 0.303 | 0.326 | no | 10 |
+| ss_hot_highvdd | 0.049 | 0.855 | yes | 10 |
+| sf_hot_highvdd | 0.044 | 0.692 | no | 10 |
+| fs_hot_highvdd | 2.575 | 0.005 | yes | 10 |
+
+fs is the highest of these, as at 1.62 V, and it is below the 10 uA of the specification's row, which holds at ff_hot.
