@@ -8,7 +8,7 @@ Every input is sampled at the rising edge of CLK. The read addresses pass throug
 
 While CLK is high, RCLK (CLK AND NOT ISO, a NAND2 and an `inv_8` from the pin) enables the row NAND3 of each read port. The selected read wordlines rise, and FEN, the NAND of the two ports' active-low row selects, turns on the footers of every row that either port reads. The read bitlines discharge through the selected stacks, a skewed inverter senses each one, and the output latches are transparent. QA and QB are NOR(latch, ISO) drivers into 20 fF.
 
-While CLK is low, WCLK (NOT CLK AND NOT ISO) enables the write row NAND3, whose other inputs are the predecoded write address, and the low address pair's predecode includes the registered WE. A cycle with WE low therefore raises no write wordline. Each register's true output Q passes one long inverter (`inv_long`, 1.2 um gates) and its complement QN a second, slow one (`inv_slow`). DR and the write address therefore change only after the previous write wordline has fallen at the rising edge. The write hold, from that wordline at 10% of the supply to the first 10% movement of the next write's bitline pair, is at least 0.25 ns at every corner (write bench).
+While CLK is low, WCLK (NOT CLK AND NOT ISO) enables the write row NAND3, whose other inputs are the predecoded write address, and the low address pair's predecode includes the registered WE. A cycle with WE low therefore raises no write wordline. Each register's true output Q passes one long inverter (`inv_long`, 1.2 um gates) and its complement QN a second, slow one (`inv_slow`). DR and the write address therefore change only after the previous write wordline has fallen at the rising edge. The write hold, from that wordline at 10% of the supply to the first 10% movement of the next write's bitline pair, is at least 0.25 ns at every corner (write bench). Between writes each bitline pair is held as a latch, by cross-coupled pfets to VDDP and cross-coupled minimum nfets to VSS, so neither bitline floats once WEN falls.
 
 The output latches close on OCLK, two stages from the pin. The precharge clock is NOR(CLK, OCLK) through an inverter. It turns precharge off straight from the rising edge, ahead of the read wordlines, and turns it on only after OCLK has closed the output latches.
 
