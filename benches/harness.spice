@@ -11,8 +11,8 @@ Vbench vddb 0 {vdd}
 * clock through a kit clock buffer
 Rclk clk_src clk_in 100
 Xclkbuf clk_in 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_8
-* clock pins of the 30 input flops that a pipeline would launch the inputs from, 1.8 fF each
-Cclkpins clk 0 54f
+* clock pins of the 29 other input flops that a pipeline would launch the inputs from, 1.8 fF each
+Cclkpins clk 0 52f
 
 * inputs from kit buffers, changing just after each rising edge
 * Flops would add 600 devices that switch at every edge, and the hold race they check is
@@ -46,7 +46,12 @@ Xb_d12 d12_d 0 0 vddb vddb d12 sky130_fd_sc_hd__buf_1
 Xb_d13 d13_d 0 0 vddb vddb d13 sky130_fd_sc_hd__buf_1
 Xb_d14 d14_d 0 0 vddb vddb d14 sky130_fd_sc_hd__buf_1
 Xb_d15 d15_d 0 0 vddb vddb d15 sky130_fd_sc_hd__buf_1
-Xb_sleep sleep_d 0 0 vddb vddb sleep sky130_fd_sc_hd__buf_1
+
+* SLEEP from a kit flop on the bench clock, as the pipeline launches it
+* The sequencer's clocks pass its clock gates, so it needs SLEEP held past the edge for
+* longer than a buffer gives. A buffer-launched SLEEP that rose 0.3 ns after the ready edge
+* at ss_cold was taken as already high, and the wake was lost.
+Xf_sleep clk sleep_d 0 0 vddb vddb sleep sky130_fd_sc_hd__dfxtp_1
 
 * asynchronous reset through a kit buffer, released after the first falling edge
 Vrst rst_src 0 PWL(0 0 7n 0 7.1n {vdd})

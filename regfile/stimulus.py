@@ -19,7 +19,8 @@ HIGH_LONG_NS = 5.5
 
 # The whole-macro benches drive their inputs from kit buffers, whose input starts to move
 # at the top of the clock's rising ramp, so the outputs change about as late as a kit
-# flop's would. The read and write benches keep the flops for the hold race.
+# flop's would. The read and write benches keep the flops for the hold race, and SLEEP keeps
+# its flop everywhere, because the sequencer's gated clock needs more hold.
 BUFFER_LAUNCH_NS = 0.05
 
 
@@ -142,9 +143,12 @@ def build_sleep_plan(seed=1, sleep_us=50.0):
     edges = plan.edges_ns
     plan.windows.append(("sleep", edges[plan.sleep_edge], edges[plan.sleep_edge + 1] - PERIOD_NS))
     plan.windows.append(("cold", edges[1], edges[2]))
-    plan.windows.append(("wake", 1.0, edges[2] + 1.0))
-    plan.windows.append(("wake", edges[plan.sleep_edge + 1] - PERIOD_NS, edges[plan.sleep_edge + 2] + 1.0))
-    plan.windows.append(("wake", edges[plan.low_stop_edge + 1] - PERIOD_NS, edges[plan.low_stop_edge + 2] + 1.0))
+    # Each wake window ends half a period after its ready edge, because READY comes through
+    # the sequencer's clock gate and flop, up to 1 ns after the edge at ss_cold.
+    ready_after = PERIOD_NS / 2
+    plan.windows.append(("wake", 1.0, edges[2] + ready_after))
+    plan.windows.append(("wake", edges[plan.sleep_edge + 1] - PERIOD_NS, edges[plan.sleep_edge + 2] + ready_after))
+    plan.windows.append(("wake", edges[plan.low_stop_edge + 1] - PERIOD_NS, edges[plan.low_stop_edge + 2] + ready_after))
     return plan
 
 
@@ -332,7 +336,8 @@ def write_stimulus(plan, path):
         signals.append((f"d{bit}", [(c.d >> bit) & 1 for c in cycles]))
     lines.append("")
     for name, values in signals:
-        lines.append(f"V{name}_d {name}_d 0 {pwl(level_pwl(values, plan.edges_ns, after_ns=plan.launch_ns))}")
+        after_ns = None if name == "sleep" else plan.launch_ns
+        lines.append(f"V{name}_d {name}_d 0 {pwl(level_pwl(values, plan.edges_ns, after_ns=after_ns))}")
     lines.append("")
     lines.append("* array contents at power-up")
     for word, value in enumerate(plan.preset):
