@@ -7,13 +7,14 @@ sleep bench, whole register file from a cold wake through two sleeps
 * a sleep current of nanoamps.
 .option method=gear
 
-* A TMAX of 500 ns lets the 50 us stopped-clock sleep run in about 100 steps. The sources'
-* corners still set breakpoints at every edge.
 * Bypass skips a device whose terminals have not moved since its last evaluation. It cut the
 * run time of a 1,750-device read deck by 17%, with the same number of time points.
 .option bypass=1
 
-.tran 0.05n {tstop} 0 500n uic
+* A TMAX of 50 ns runs the 50 us stopped-clock sleep in about 1,000 steps, about 2 minutes of
+* the run. With 500 ns steps a sequencer flop flipped 8.5 us into the sleep at fs_hot, and
+* with 50 ns it held. The sources' corners still set breakpoints at every edge.
+.tran 0.05n {tstop} 0 50n uic
 
 .control
 save v(clk) v(sleep) v(ready) v(vddp) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) i(vmacro)
