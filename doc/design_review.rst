@@ -219,8 +219,9 @@ cases came out of that reading.
      - The whole-macro work is split into a macro bench (function, power) and a sleep bench
        (wake, retention, sleep current). The read and write benches run on reduced netlists of
        about 2,200 and 900 devices, the whole-macro benches launch their inputs from kit
-       buffers and use device bypass, the sleep runs with a TMAX of 500 ns, and ``-j`` comes
-       from the cores and the memory at the whole-macro peak.
+       buffers (SLEEP from a kit flop) and use device bypass, and ``-j`` comes from the cores
+       and the memory at the whole-macro peak. The CI budget of 150 CPU-minutes is not met yet
+       and stands in signoff/pending.
      - CI's wall time and CPU minutes in the README
    * - C3
      - The sequencer's five flops stayed clocked in sleep, about 12 uA at ff and 1.98 V from

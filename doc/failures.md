@@ -46,3 +46,9 @@ After a write followed by a cycle with WE low, the low write bitline sat at -0.2
 
 ## Stop and resume disturbed the preset array
 The sleep bench first timed its phases apart with `stop when` and `resume`. With the stop in the run, one word written on the ready edge came back wrong after the sleep in bits that its power-up value had, a different subset in each run, and the stopped-clock sleep drew 25 to 51 uA at tt. The same deck without the stop kept every bit from the write to the end of the run at tt. The flipped bits were always among those where the word's power-up value differs from the written one, which points to the resume re-applying part of the initial conditions. The whole-macro benches now run their transient in one piece and report the run's cost with `rusage` at the end.
+
+## Wake lost to a hold race on SLEEP
+In the first clean-clone CI of the split benches, the sleep bench lost the cold wake at ss_cold and fs_hot. There the bench's SLEEP, which a kit buffer drove just after each rising edge, rose 0.3 ns after the ready edge, while the sequencer's flops, clocked through its new clock gates, sampled it later still and took it as already high. A kit flop on the bench clock, as a pipeline launches SLEEP, gives the flops 0.26 ns of margin at ss_cold, so SLEEP comes from a kit flop in every bench. The wake windows of the measurement also end half a period after the ready edge, because READY now comes up to 1 ns after it.
+
+## Sequencer state lost with long time steps
+With a TMAX of 500 ns through the 50 us stopped-clock sleep, READY rose 8.5 us into the sleep at fs_hot, and the next wake read every word wrong. No clock edge reached the sequencer then, and the same deck with a TMAX of 50 ns kept the sequencer asleep and every word through the run. The sleep bench keeps a TMAX of 50 ns, which costs about a minute a run.
