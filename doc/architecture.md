@@ -73,7 +73,7 @@ The array is 97% of the sleep current, about 6.6 nA a cell at ff_hot and 8.0 nA 
 
 Every output is sampled 4.5 ns after its edge and again at the next rising edge. The sleep bench's measurement fails the run if VDDP has not settled by the end of the first sleep. Every transient bench starts with `uic` from its initial conditions, because the operating point with a preset array took most of the run, and uses KLU. The whole-macro benches also use device bypass, which cut a read deck's run time by 17% with the same number of time points.
 
-The whole-macro benches drive their inputs from kit buffers whose inputs change just after each rising edge, about as late as a kit flop's outputs would. Thirty flops would add 600 devices that switch at every edge to runs that cost about 0.25 s of CPU a time point. The hold race at the inputs is simulated in the read and write benches, which keep the kit flops. SLEEP comes from a kit flop in every bench, because the sequencer's flops are clocked through its clock gates and need SLEEP held about 0.3 ns past the CLK pin's edge at ss_cold, which a kit flop on the same clock gives with 0.26 ns to spare. The sleep bench runs its 50 us sleep with a TMAX of 50 ns, because with 500 ns steps a sequencer flop flipped in the sleep.
+The whole-macro benches drive their inputs from kit buffers whose inputs change just after each rising edge, about as late as a kit flop's outputs would. Thirty flops would add 600 devices that switch at every edge to runs that cost about 0.25 s of CPU a time point. The hold race at the inputs is simulated in the read and write benches, which keep the kit flops. SLEEP comes from a kit flop in every bench, because the sequencer's flops are clocked through its clock gates. At ss_cold a buffer-launched SLEEP that moved 0.3 ns after the CLK pin's edge was taken by the flops, while a kit flop's, 0.44 ns after the edge, came 0.26 ns after the gated clock. You must therefore hold SLEEP at least as long as a kit flop on CLK does. The sleep bench runs its 50 us sleep with a TMAX of 50 ns, because with 500 ns steps a sequencer flop flipped in the sleep.
 
 ## Departures from the first plan
 
