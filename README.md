@@ -1,105 +1,140 @@
 # vilgate regfile
 
-vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130, with two read ports (A and B) and one write port, for the integer pipeline of a duty-cycled RISC-V processor at 100 MHz. Its 10T storage cell has two single-ended nfet_01v8_lvt read stacks that end on a footer shared by the row, and the footer is on only while a port reads that row. Every read-bitline leakage path through an unread row therefore has two devices off while the other port's bitlines are high, and the keeper is sized for the case where the other port discharges them. Between bursts the periphery sleeps behind a two-segment PMOS header while the array stays on VDD and keeps its contents, and the macro is back at full speed within two clock edges.
+vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130, with two read ports (A and B) and one write port, for the integer pipeline of a duty-cycled RISC-V processor at 100 MHz. Its 10T storage cell has two single-ended nfet_01v8_lvt read stacks that end on a footer shared by the row, and the footer is on only while a port reads that row. Every read-bitline leakage path through an unread row therefore has two devices off, and the keeper is sized for the case where the other port discharges its bitlines. Between bursts the periphery sleeps behind a two-segment PMOS header while the array stays on VDD and keeps its contents, and the macro is back at full speed within two clock edges.
 
 ```
- SLEEP, RST_N ──► sequencer (VDD) ──► SEG1_N, SEG2_N ──► header ──► VDDP (26.8 pF decoupling)
-                                  └─► ISO, READY
+ SLEEP, RST_N ──► sequencer (VDD, gated clock) ──► SEG1_N, SEG2_N ──► header ──► VDDP (26.8 pF decoupling)
+                                               └─► ISO, READY
  CLK ──► clock tree (VDDP) ──┬─► read address latches ─► predecode A, B ─► clocked NAND drivers ─► RWLA, RWLB, FEN
                              ├─► write registers ─► predecode W (with WE) ─► clocked NAND drivers ─► WWL
                              │                   └─► write drivers ─► WBL, WBLB
                              └─► precharge, output latches
- array of 16 x 16 10T cells (VDD) ──► RBLA, RBLB ──► keeper, skewed sense ──► output latch ──► gated driver ──► QA, QB
+ array of 8 x 4 drawn tiles, 16 x 16 10T cells (VDD) ──► RBLA, RBLB ──► keeper, skewed sense ──► output latch ──► gated driver ──► QA, QB
 ```
 
 ## Results
 
-Every figure below was made by the CI run of 2026-12-20 (`.ci/run`, which calls `signoff run signoff/regfile.toml`) on a clean clone of commit 7e88832. Every block is still its schematic, with estimated wire loads, because the tile is not drawn yet. The verdict of that run was SIGNOFF OPEN, with the model row as its only open item.
+Every figure below comes from the clean-clone rehearsal of `.ci/run` on commit ed63ba1 (2026-12-21, 8 cores, `signoff run -j 6`), except the sleep bench's. That CI run lost the cold wake at ss_cold and fs_hot to a hold race on SLEEP in the bench (doc/failures.md), so its verdict was SIGNOFF FAIL, with the model row open, while the tile's own configuration ended in SIGNOFF PASS. The sleep bench's figures come from `signoff sim` runs of commit e52fe33 at each corner, which launches SLEEP from a kit flop, and at fs_hot from a run of the same deck made just before that commit, which differed only in a comment. Every bench that holds a tile simulates it from its extraction, and every other block from its schematic.
 
-| row | limit | worst figure | where | status |
+| row | limit | worst figure | where | source | status |
+|---|---|---|---|---|---|
+| read access, CLK pin to valid data on both ports, 20 fF | at most 4.5 ns (stretch 3.5 ns) | 2.576 ns | ss_cold, -40 C | extracted tile | met, stretch met |
+| write complete from write wordline rise | at most 3 ns | 0.336 ns | ss_cold, -40 C | extracted tile | met |
+| power, two reads and one write of random data a cycle at 100 MHz | at most 2 mW | 1.063 mW | tt | extracted tile | met |
+| function, checkerboard and inverse to every word, both ports every cycle | 0 bit errors | 0 | every corner | extracted tile | met |
+| ready after SLEEP falls, from VDDP at 0 V and after sleep | at most 20 ns | 10.16 ns | ss_cold | extracted tile | met |
+| read launched on the ready edge | 0 bit errors | 0 | every corner | extracted tile | met |
+| retention, every word on both ports after sleep with CLK stopped | 0 bit errors | 0 | every corner | extracted tile | met |
+| sleep current, VDDP settled, at ff_hot | at most 10 uA (stretch 2 uA) | 1.726 uA | ff_hot | extracted tile | met, stretch met at ff_hot |
+| hold noise margin, mean minus 3 sigma of 30 samples | at least 300 mV | 598.95 mV | ss_cold | schematic | met |
+| model read access against the transistors | within 10% | not measured | | | open, no model yet |
+| sequencer cocotb bench | 0 failures | 0 | RTL | | met |
+| sequencer reset test in Icarus | 0 unknown outputs | 0 | RTL | | met |
+| routed sequencer setup slack, slow corner, 5% derate | at least 0 ns | 0.192 ns | ss_n40C_1v60 | routed | met |
+| routed sequencer hold slack, fast corner, 5% derate | at least 0 ns | 0.323 ns | ff_n40C_1v95 | routed | met |
+| routed sequencer violations | 0 | 0 | | routed | met |
+| write hold, previous WWL at 10% to the next data's first 10% on the bitlines | at least 0.1 ns | 0.254 ns | ff_hot, -40 C | extracted tile | met |
+| sleep current with CLK running at 100 MHz, sequencer, header and clock tree | at most 10 uA | 2.556 uA | ff_hot | schematic | met |
+| read column keeper margin, mean minus 3 sigma of 30 samples | at least 0 mV | 395.1 mV | fs_hot | schematic | met |
+| read column wordline to sense trip, mean plus 3 sigma | at most 0.8 ns | 0.431 ns | fs_hot | schematic | met |
+| read column write against the pull-up, mean plus 3 sigma | at most 1.5 ns | 0.119 ns | sf_hot | schematic | met |
+| tile: bitline discharge to the sense trip, 16-row column, 32 stacks on | at most 0.8 ns | 0.472 ns | fs_hot | extracted tile | met |
+
+The last six rows are the project's own (signoff/regfile.toml and signoff/tile.toml). The tile is DRC-clean in both decks and matches its schematic (82 devices, 28 ports). Three planted faults are caught: ISO one edge late in the sequencer (cocotb bench), a bit cell whose second write device is wired to Q (the column's write row) and a footer gate left off FEN in the tile's script (LVS).
+
+Read access and output hold, in ns, at -40 C and 100 C. The output hold is the time from the CLK pin's rise to the first output leaving its previous level by 10% of the supply, the least over every output and edge.
+
+| corner | access -40 C | access 100 C | output hold -40 C | output hold 100 C |
 |---|---|---|---|---|
-| read access, CLK pin to valid data on both ports, 20 fF | at most 4.5 ns (stretch 3.5 ns) | 2.129 ns | ss_cold, -40 C | met, stretch met |
-| write complete from write wordline rise | at most 3 ns | 0.229 ns | ss_cold, 100 C | met |
-| power, two reads and one write of random data a cycle at 100 MHz | at most 2 mW | 0.946 mW | tt | met |
-| function, checkerboard and inverse to every word, both ports every cycle | 0 bit errors | 0 | every corner | met |
-| ready after SLEEP falls, from VDDP at 0 V and after sleep | at most 20 ns | 9.99 ns | sf_hot | met |
-| read launched on the ready edge | 0 bit errors | 0 | every corner | met |
-| retention, every word on both ports after sleep with CLK stopped | 0 bit errors | 0 | every corner | met |
-| sleep current, VDDP settled | at most 10 uA (stretch 2 uA) | 1.724 uA | ff_hot | met, stretch met |
-| hold noise margin, mean minus 3 sigma of 30 samples | at least 300 mV | 598.95 mV | ss_cold | met |
-| model read access against the transistors | within 10% | not measured | | open, no model yet |
-| sequencer cocotb bench | 0 failures | 0 | RTL | met |
-| sequencer reset test in Icarus | 0 unknown outputs | 0 | RTL | met |
-| routed sequencer setup slack, slow corner, 5% derate | at least 0 ns | 0.251 ns | ss_n40C_1v60 | met |
-| routed sequencer hold slack, fast corner, 5% derate | at least 0 ns | 0.253 ns | ff_n40C_1v95 | met |
-| routed sequencer violations | 0 | 0 | | met |
+| tt, 1.8 V | 1.580 | 1.643 | 0.527 | 0.522 |
+| ss_cold, 1.62 V | 2.576 | 2.480 | 0.824 | 0.752 |
+| ff_hot, 1.98 V | 1.134 | 1.237 | 0.385 | 0.399 |
+| sf_hot, 1.62 V | 2.125 | 1.955 | 0.702 | 0.618 |
+| fs_hot, 1.62 V | 2.060 | 2.105 | 0.665 | 0.643 |
 
-The whole-macro bench gave these figures at each corner in the same run. Only the power at tt and the sleep current at ff_hot are rows of the specification.
+At every corner the read launched on the ready edge sets the access figure, because RCLK waits for ISO to fall.
 
-| corner | errors | wake errors | retention errors | power (mW) | sleep (uA) | ready (ns) | inrush peak (mA) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0 | 0 | 0 | 0.946 | 0.008 | 9.97 | 9.4 |
-| ss_cold, 1.62 V, -40 C | 0 | 0 | 0 | 0.736 | 0.002 | 9.97 | 6.1 |
-| ff_hot, 1.98 V, 100 C | 0 | 0 | 0 | 1.286 | 1.724 | 9.99 | 59.4 |
-| sf_hot, 1.62 V, 100 C | 0 | 0 | 0 | 0.767 | 0.028 | 9.99 | 29.0 |
-| fs_hot, 1.62 V, 100 C | 0 | 0 | 0 | 0.820 | 2.083 | 9.96 | 35.3 |
+The whole-macro benches at each corner. Only the power at tt and the sleep current at ff_hot are rows of the specification, and the stretch goal of 2 uA is judged at ff_hot alone.
 
-Read access over the corners, both temperature ends each, in ns: tt 1.34 and 1.40, ss_cold 2.13 and 2.11, ff_hot 0.96 and 1.05, sf_hot 1.74 and 1.66, fs_hot 1.70 and 1.73 (at -40 C and 100 C). At tt and ss_cold the read on the ready edge sets the figure, because RCLK waits there for ISO to fall: in `signoff sim` runs before and after that read was timed, access rose from 1.08 to 1.40 ns at tt and from 1.65 to 2.13 ns at ss_cold.
+| corner | macro errors | power (mW) | wake errors | retention errors | sleep (uA) | ready (ns) | inrush peak (mA) | VDDP at the cold wake (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0 | 1.063 | 0 | 0 | 0.006 | 10.09 | 48.5 | 12.0 |
+| ss_cold, 1.62 V, -40 C | 0 | 0.827 | 0 | 0 | 0.002 | 10.16 | 31.0 | 11.0 |
+| ff_hot, 1.98 V, 100 C | 0 | 1.454 | 0 | 0 | 1.726 | 10.07 | 59.4 | 12.5 |
+| sf_hot, 1.62 V, 100 C | 0 | 0.867 | 0 | 0 | 0.031 | 10.12 | 34.6 | 9.3 |
+| fs_hot, 1.62 V, 100 C | 0 | 0.928 | 0 | 0 | 2.084 | 10.11 | 35.1 | 10.1 |
+
+The worst sleep current is at fs_hot, where the array leaks more than at ff_hot. doc/architecture.md splits it by where it flows. A clock that keeps running through sleep adds the sleepclk bench's figure, 1.74 to 2.56 uA over the five corners (`signoff sim` runs of the sequencer's gated netlist on 2026-12-21, before commit ef339f4).
+
 
 ## Tools
 
-The project needs `signoff`, the project's installed sign-off command (`signoff help`). It runs every bench of signoff/regfile.toml at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which CI prints. The rest comes with the machine: ngspice, Yosys, Icarus Verilog, OpenROAD's flow, Magic and netgen, and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, pytest, cocotb) come from PyPI.
+The project needs `signoff`, the project's installed sign-off command (`signoff help`). It runs every bench of signoff/regfile.toml at every corner and holds each figure to the specification, and signoff/tile.toml checks the drawn tile's DRC, LVS and bitline discharge. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which CI prints. The rest comes with the machine: ngspice, Yosys, Icarus Verilog, OpenROAD's flow, Magic, netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, pytest, cocotb) come from PyPI.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first builds the sequencer netlist and runs the whole macro at the typical corner, and the second runs the tests and every sign-off configuration, as CI does:
+Two commands do all the set-up on a fresh machine. The first builds the sequencer netlist and the drawn tile and runs the whole macro at the typical corner (the macro bench, then the sleep bench), and the second runs the tests and every sign-off configuration, as CI does:
 
 ```
 make
 make check
 ```
 
-`make check` is what `.ci/run` calls, with `-j` sized so that the whole-macro runs fit in memory. To work on one bench at one corner, run `signoff sim signoff/regfile.toml read --corner ss_cold` (benches: read, write, macro, hnm, sequencer, sequencer_flow).
+`make check` is what `.ci/run` calls, with `-j` sized from the cores and the memory. To work on one bench at one corner, run `signoff sim signoff/regfile.toml read --corner ss_cold` (benches: macro, read, write, column, hnm, sleepclk, sequencer, sequencer_flow, sleep, and tile_read in signoff/tile.toml). `make crossings` runs each block's shortest bench at the crossing corners, outside CI (doc/crossings.md), and `make tile-png` redraws doc/tile.png.
 
 ## Cost of the benches
 
-Each bench's set-up time, run time and memory were measured on its first run at tt on this machine (8 cores, 23 GB), one ngspice thread a run. CI gives `signoff run` a `-j` of the available memory divided by 5 GB, which keeps four whole-macro runs (3.8 GB each at their peak) within memory, so the fifth corner waits for a free slot.
+The clean-clone rehearsal of `.ci/run` on commit ed63ba1 took 39 minutes 11 s of wall time on 8 cores with `signoff run -j 6`, and 207 CPU-minutes in all (`/usr/bin/time` around `.ci/run`, user time). That is within the 40-minute budget on 8 cores and over the 150 CPU-minutes of the budget, which stands in signoff/pending. `.ci/run` sizes `-j` from the cores and from the whole-macro runs' peak, 3.4 GB each with 2.5 GB kept for the rest, and the configuration lists the macro bench first and the sleep bench last. On 2 cores the same work would take about 105 minutes.
 
-| bench | devices | set-up | one run at tt | peak memory | runs in CI |
+Each figure below is the run time that ngspice reported for its own process (one thread) in that CI run, where five or six runs shared the machine at once, and its largest program size.
+
+| bench | devices | runs in CI | time a run | CPU minutes in all | peak memory |
 |---|---|---|---|---|---|
-| read | about 3,000 | 31 s | 142 s | 2.7 GB | 5 corners x 2 temperatures |
-| write | about 3,000 | 31 s | about 120 s | 2.7 GB | 5 corners x 2 temperatures |
-| macro | about 5,400 | about 90 s | 29 to 40 min | 3.8 GB | 5 corners |
-| hnm | 10 | under 1 s | under 1 s | small | 30 samples at ss_cold |
-| sequencer | | | about 2 s | small | once |
-| sequencer_flow | 13 cells | | 119 s | small | once |
+| macro | about 4,900 | 5 corners | 20 min | 100 | 3.5 GB |
+| sleep | about 4,900 | 5 corners | 14 min | 69 | 3.5 GB |
+| read | 2,157 | 5 corners x 2 temperatures | 91 s | 15 | 1.5 GB |
+| write | 913 | 5 corners x 2 temperatures | 27 s | 4.4 | 0.65 GB |
+| column | about 420 | 30 samples at fs_hot, ss_cold and sf_hot, and 30 more for the planted fault | 8 s | 16 | 0.3 GB |
+| hnm | 10 | 30 samples at ss_cold | 1 s | 0.4 | 35 MB |
+| sleepclk | about 330 | ff_hot in that run, every corner from the next | 60 s | 1 (5 from the next) | 0.23 GB |
+| tile_read (signoff/tile.toml) | 11 extracted tiles and a column's periphery | 5 corners | 20 s | 1.7 | 0.8 GB |
+| sequencer, sequencer_flow | 18 kit cells | once | 3 s and about 3 min | 4 | 0.6 GB |
 
-The read figure comes from `ngspice -b` on the read bench's tt deck with `rusage all`, and the write figure from `/usr/bin/time -v` around `signoff sim ... --corner tt`. The macro's run times are those of the CI run above, 29 minutes alone (fs_hot) and 34 to 40 minutes four at a time, and its memory is the peak that `/usr/bin/time -v` saw. The whole CI run took 75 minutes on 8 cores with `-j 4`.
+The whole-macro benches spend their time evaluating devices, about 0.25 s of CPU a time point for 4,900 devices, and take 80 to 90 time points a cycle. The macro bench runs 49 cycles and the sleep bench 26 cycles and 51 us of sleep, which takes about 16 s with a TMAX of 500 ns. Set-up takes about a minute for each.
+
+
+## Drawn tile
+
+The tile of 2 rows by 4 bits with its two row footers is drawn by `layout/tile.tcl` in Magic under the kit's logic rules (`make layout`). It is 17.2 um by 9.4 um (162.8 um2), so the bit cell is 3.6 um by 4.7 um (16.9 um2), against the first estimate of 3.2 um by 3.0 um. Every read stack is drawn alike, in one orientation. The array of 8 by 4 tiles is about 69 um by 75 um. Every bench simulates the tile from its extraction, and the figures above are marked as coming from the extracted tile where a tile is in the bench.
+
+![The drawn tile](doc/tile.png)
+
+## Ports
+
+| port | direction | supply | function |
+|---|---|---|---|
+| CLK | in | VDDP, VDD | clock, 100 MHz, duty cycle 45% to 55%, may stop at either level in sleep or keep running |
+| RA[3:0], RB[3:0] | in | VDDP | read addresses, sampled at the rising edge |
+| WA[3:0], WE, D[15:0] | in | VDDP | write address, enable and data, sampled at the rising edge |
+| QA[15:0], QB[15:0] | out | VDDP | read data, valid at most 4.5 ns after CLK rises and held until the next rise, low in sleep |
+| SLEEP | in | VDD | sleep request, synchronous to CLK, launched from a flop on CLK and held at least as long as a kit dfxtp_1's clock-to-output delay |
+| RST_N | in | VDD | asynchronous reset of the sequencer, which leaves the macro asleep |
+| READY | out | VDD | high while accesses are accepted |
+| VDD, VSS | supply | | 1.62 to 1.98 V; VDD is the net VPWR in the netlists |
+
+A read returns the word as it was before the write of the same cycle. A write happens in the low phase of its cycle, and a cycle with WE low writes nothing. After SLEEP falls, segment 1 of the header turns on at the next falling edge, and the next rising edge (the ready edge) turns segment 2 on, drops ISO and raises READY. Reads and writes may be launched on the ready edge. The rising edge that sees SLEEP high drops READY and turns both segments off, and no access may be launched on it. An output that holds a 1 dips toward 0 just after each rising edge, so sample the outputs no earlier than the access time and no later than the next rising edge plus the output hold time given above.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | leaf blocks, one SPICE subcircuit a file, each size with its reason |
-| netlist/ | the levels above: array, array with only its far corner drawn, core, macro |
-| benches/ | ngspice decks, the shared bench harness, and stimulus generated by `regfile/stimulus.py` |
+| layout/ | the tile's Magic script and the script for its picture |
+| netlist/ | the levels above: array, array with only its far corner drawn, core, macro, and the reduced cores of the read and write benches |
+| benches/ | ngspice decks, the bench harnesses, and stimulus generated by `regfile/stimulus.py` |
 | regfile/ | stimulus generator and the benches' measurements (Python) |
 | rtl/, synth/, flow/, mk/ | sequencer RTL, its synthesis to kit cells, its stock OpenROAD flow |
-| tests/ | pytest tests of the measurements, the sequencer's cocotb bench and reset test |
-| signoff/ | configuration, locked limits, pending list |
-| doc/ | design review, design failures |
-
-## Ports
-
-| port | direction | supply | function |
-|---|---|---|---|
-| CLK | in | VDDP, VDD | clock, 100 MHz, may stop at either level in sleep |
-| RA[3:0], RB[3:0] | in | VDDP | read addresses, sampled at the rising edge |
-| WA[3:0], WE, D[15:0] | in | VDDP | write address, enable and data, sampled at the rising edge |
-| QA[15:0], QB[15:0] | out | VDDP | read data, valid at most 4.5 ns after CLK rises and held until the next rise, low in sleep |
-| SLEEP | in | VDD | sleep request, synchronous to CLK |
-| RST_N | in | VDD | asynchronous reset of the sequencer, which leaves the macro asleep |
-| READY | out | VDD | high while accesses are accepted |
-| VDD, VSS | supply | | 1.62 to 1.98 V; VDD is the net VPWR in the netlists |
-
-A read returns the word as it was before the write of the same cycle. A write happens in the low phase of its cycle, and a cycle with WE low writes nothing. After SLEEP falls, segment 1 of the header turns on at the next falling edge, and the next rising edge (the ready edge) turns segment 2 on, drops ISO and raises READY. Reads and writes may be launched on the ready edge. The rising edge that sees SLEEP high drops READY and turns both segments off, and no access may be launched on it.
+| tests/ | pytest tests of the measurements, the sequencer's cocotb bench and reset test, planted faults |
+| signoff/ | configurations, locked limits, pending list |
+| crossings/ | corners at the crossings of the specification's ranges |
+| doc/ | architecture as built, design review, design failures, crossings, the tile's picture |
