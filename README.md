@@ -91,7 +91,7 @@ Each figure below is the run time that ngspice reported for its own process (one
 | bench | devices | runs in CI | time a run | CPU minutes in all | peak memory |
 |---|---|---|---|---|---|
 | macro | about 4,900 | 5 corners | 20 min | 100 | 3.5 GB |
-| sleep | about 4,900 | 5 corners | 14 min | 69 | 3.5 GB |
+| sleep | about 4,900 | 5 corners | 14 min (15 min alone at commit e52fe33, with the shorter time step) | 69 | 3.5 GB |
 | read | 2,157 | 5 corners x 2 temperatures | 91 s | 15 | 1.5 GB |
 | write | 913 | 5 corners x 2 temperatures | 27 s | 4.4 | 0.65 GB |
 | column | about 420 | 30 samples at fs_hot, ss_cold and sf_hot, and 30 more for the planted fault | 8 s | 16 | 0.3 GB |
@@ -100,7 +100,7 @@ Each figure below is the run time that ngspice reported for its own process (one
 | tile_read (signoff/tile.toml) | 11 extracted tiles and a column's periphery | 5 corners | 20 s | 1.7 | 0.8 GB |
 | sequencer, sequencer_flow | 18 kit cells | once | 3 s and about 3 min | 4 | 0.6 GB |
 
-The whole-macro benches spend their time evaluating devices, about 0.25 s of CPU a time point for 4,900 devices, and take 80 to 90 time points a cycle. The macro bench runs 49 cycles and the sleep bench 26 cycles and 51 us of sleep, which takes about 16 s with a TMAX of 500 ns. Set-up takes about a minute for each.
+The whole-macro benches spend their time evaluating devices, about 0.25 s of CPU a time point for 4,900 devices, and take 80 to 90 time points a cycle. The macro bench runs 49 cycles and the sleep bench 26 cycles and 51 us of sleep, which takes about 2 minutes with a TMAX of 50 ns. Set-up takes about a minute for each.
 
 
 ## Drawn tile
