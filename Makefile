@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all deps netlist layout tile-png stimulus macro test check crossings clean
+.PHONY: all deps netlist layout stimulus macro test check crossings model-sweep datasheet clean
 
 all: macro
 
@@ -14,7 +14,7 @@ TOOLS := ngspice yosys iverilog vvp openroad magic netgen klayout signoff
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@command -v pip3 >/dev/null || { apt-get update -qq && apt-get install -y -qq python3-pip; }
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest cocotb
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest cocotb matplotlib
 
 include mk/sequencer.mk
 
@@ -24,9 +24,6 @@ netlist: sequencer-netlist layout
 # drawn tile and its picture for the README
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tile.tcl
-
-tile-png: layout
-	klayout -zz -r layout/tile_png.py
 
 # regenerate the committed bench stimulus
 stimulus:
@@ -77,6 +74,26 @@ crossings: deps netlist
 	    > build/crossings/sleep.$$corner.log 2>&1; \
 	  grep -E "^sleep " build/crossings/sleep.$$corner.log || echo "sleep at $$corner: no figures, see build/crossings/sleep.$$corner.log"; \
 	done
+
+# sleep model at each process corner, the footers in figures and the power study, outside CI
+# It runs signoff sim one corner at a time, and writes build/model-sweep/ and doc/model-sweep.md.
+model-sweep: deps netlist
+	$(PYTHON) -m regfile.model_sweep
+
+# datasheet plots from the runs' own output, those of the last CI run where it left them
+# Without them, it runs the read bench at every corner and the sleep bench at ss_cold first.
+CI_RUNS := build/signoff/regfile/spec
+datasheet: deps netlist
+	@read_runs=$(CI_RUNS)/read; sleep_run=$(CI_RUNS)/sleep/ss_cold; \
+	if [ ! -f $$sleep_run/sleep_wave.txt ] || ! ls $$read_runs/*/read_wave.txt >/dev/null 2>&1; then \
+	  echo "datasheet: no CI runs in $(CI_RUNS), running the read and sleep benches"; \
+	  $(SIGNOFF) sim signoff/regfile.toml read -j $(JOBS) --out build/datasheet/read || exit 1; \
+	  $(SIGNOFF) sim signoff/regfile.toml sleep --corner ss_cold -j 1 --out build/datasheet/sleep || exit 1; \
+	  read_runs=build/datasheet/read/spec/read; sleep_run=build/datasheet/sleep/spec/sleep/ss_cold; \
+	fi; \
+	[ -f build/model-sweep/sleep_sweep.csv ] || $(MAKE) model-sweep || exit 1; \
+	$(PYTHON) -m regfile.datasheet --read-runs $$read_runs --sleep $$sleep_run --sleep-corner ss_cold \
+	  --sweep build/model-sweep/sleep_sweep.csv --points build/model-sweep/sleep_transistors.csv
 
 clean:
 	rm -rf build
