@@ -270,3 +270,13 @@ cases came out of that reading.
        own instance, 30 fixed-seed samples at fs_hot and ss_cold and 30 at sf_hot for the
        write. Each figure is held as mean plus or minus three sigma.
      - rows ``column_keeper_margin``, ``column_trip``, ``column_write``
+   * - C9
+     - The kit's fs corner has slow nfets and fast pfets, and its sf corner the reverse (an
+       nfet_01v8 carries 437 uA at fs and 514 uA at sf, 1 um by 0.15 um at 1.8 V and 27 C, a
+       pfet_01v8 207 uA and 159 uA). The column rows were placed the other way round: the
+       write against its pull-up ran at sf_hot, its easiest mixed corner, and the keeper case
+       at fs_hot, where the lvt stacks leak least.
+     - major
+     - ``column_write`` also runs at fs_hot and ``column_keeper_margin`` also at sf_hot, with
+       the reasons corrected. Both corners were already in the column bench's runs.
+     - rows ``column_write`` (fs_hot 0.160 ns), ``column_keeper_margin`` (sf_hot)

@@ -141,24 +141,24 @@ def sleep_plot(sweep_path, points_path, png, supply):
     with open(sweep_path) as stream:
         for row in csv.DictReader(stream):
             if abs(float(row["supply_v"]) - supply) < 1e-6:
-                curves.setdefault(row["corner"], []).append((float(row["temperature_c"]),
+                curves.setdefault(row["process"], []).append((float(row["temperature_c"]),
                                                              float(row["sleep_ua"])))
     if not curves:
         raise MeasureError(f"{sweep_path}: no rows at {supply} V")
 
     fig, axis = plt.subplots(figsize=(7.0, 4.2))
     colors = dict(zip(sorted(curves), plt.rcParams["axes.prop_cycle"].by_key()["color"]))
-    for corner, points in sorted(curves.items()):
+    for process, points in sorted(curves.items()):
         points.sort()
         axis.plot([point[0] for point in points], [point[1] for point in points],
-                  color=colors[corner], linewidth=1.2, label=f"model, {corner} process")
+                  color=colors[process], linewidth=1.2, label=f"model, {process} process")
 
     # transistor points of the whole-macro sleep bench
     with open(points_path) as stream:
         for row in csv.DictReader(stream):
             if abs(float(row["supply_v"]) - supply) > 1e-6:
                 continue
-            color = colors.get(row["corner"], "black")
+            color = colors.get(row["process"], "black")
             axis.plot(float(row["temperature_c"]), float(row["sleep_ua"]), marker="o", color=color,
                       linestyle="none")
     axis.plot([], [], marker="o", color="grey", linestyle="none", label="whole macro, transistors")

@@ -66,7 +66,7 @@ def test_sleep_plot_fails_without_the_supply(tmp_path):
     sweep = tmp_path / "sweep.csv"
     sweep.write_text("corner,process,supply_v,temperature_c,sleep_ua\ntt,tt,1.62,27,0.01\n")
     points = tmp_path / "points.csv"
-    points.write_text("corner,supply_v,temperature_c,sleep_ua\n")
+    points.write_text("corner,process,supply_v,temperature_c,sleep_ua\n")
     with pytest.raises(MeasureError):
         datasheet.sleep_plot(sweep, points, tmp_path / "sleep.png", 1.98)
 

@@ -20,7 +20,7 @@ The macro accepts a CLK duty cycle from 45% to 55%. The sleep bench runs a 45% l
 
 | device | type | size (W/L um) | reason |
 |---|---|---|---|
-| pull-ups | pfet_01v8 | 0.42/0.15 | weak, so the write pair wins at sf_hot |
+| pull-ups | pfet_01v8 | 0.42/0.15 | weak, so the write pair wins at fs_hot, the kit's slow-nfet, fast-pfet corner |
 | pull-downs | nfet_01v8 | 0.42/0.15 | hold margin |
 | write pair | nfet_01v8 | 0.55/0.15 | on WWL, to WBL and WBLB |
 | read stacks | nfet_01v8_lvt | 0.5/0.15 | access device on RWLA or RWLB at the bitline, data device on Q, ending on the row's VGND |
