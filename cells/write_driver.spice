@@ -12,7 +12,7 @@ XNHL WBL WBLB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 XNHR WBLB WBL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-downs while the registered WE is set
-* 2 um stacks overpower the 0.84 um pull-ups at sf_hot
+* 2 um stacks overpower the 0.84 um pull-ups at fs_hot, the kit's slow-nfet, fast-pfet corner
 XNL WBL DRN SL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28
 XNLE SL WEN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
 XNR WBLB DR SR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28

@@ -280,3 +280,14 @@ cases came out of that reading.
      - ``column_write`` also runs at fs_hot and ``column_keeper_margin`` also at sf_hot, with
        the reasons corrected. Both corners were already in the column bench's runs.
      - rows ``column_write`` (fs_hot 0.160 ns), ``column_keeper_margin`` (sf_hot)
+   * - C10
+     - The extracted tile couples each write bitline into a read bitline by about 0.8 fF a
+       tile, 6.4 fF over a column, or about a fifth of the supply on a 28 fF read bitline. A
+       write flips its bitlines at the rising edge while that cycle's reads evaluate, which can
+       slow a read or eat into the keeper's margin. Found in the model's column deck, where a
+       same-cycle write moved the read timing by up to 15%.
+     - major
+     - Not fixed yet. The read bench holds the write bitlines still, so its access figure and
+       the column bench's keeper margin leave the kick out. The item stands in signoff/pending.
+     - macro bench: both ports read while a word is written in every cycle, 0 errors at every
+       corner; no access figure covers it
