@@ -279,7 +279,9 @@ cases came out of that reading.
      - major
      - ``column_write`` also runs at fs_hot and ``column_keeper_margin`` also at sf_hot, with
        the reasons corrected. Both corners were already in the column bench's runs.
-     - rows ``column_write`` (fs_hot 0.160 ns), ``column_keeper_margin`` (sf_hot)
+     - rows ``column_write`` (fs_hot 0.160 ns against 0.119 ns at sf_hot) and
+       ``column_keeper_margin`` (sf_hot 592 mV against 395 mV at fs_hot, where the sense
+       inverter trips higher), from ``signoff sim`` runs of the column bench at both corners with the corners added
    * - C10
      - The extracted tile couples each write bitline into a read bitline by about 0.8 fF a
        tile, 6.4 fF over a column, or about a fifth of the supply on a 28 fF read bitline. A
