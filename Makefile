@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all deps netlist layout stimulus macro test check crossings model-sweep datasheet clean
+.PHONY: all deps netlist layout stimulus macro test check crossings pin-timing model-sweep datasheet clean
 
 all: macro
 
@@ -74,6 +74,11 @@ crossings: deps netlist
 	    > build/crossings/sleep.$$corner.log 2>&1; \
 	  grep -E "^sleep " build/crossings/sleep.$$corner.log || echo "sleep at $$corner: no figures, see build/crossings/sleep.$$corner.log"; \
 	done
+
+# set-up and hold of each input group at the pins, by bisection, outside CI
+# It runs signoff sim one step at a time, at most two at once, and writes build/pin-timing/ and doc/pin-timing.md.
+pin-timing: deps netlist
+	$(PYTHON) -m regfile.pin_timing
 
 # sleep model at each process corner, the footers in figures and the power study, outside CI
 # It runs signoff sim one corner at a time, and writes build/model-sweep/ and doc/model-sweep.md.

@@ -58,6 +58,12 @@ The table splits the sleep current with CLK stopped low and VDDP discharged, aft
 
 The array is 97% of the sleep current, about 6.6 nA a cell at ff_hot and 8.0 nA at fs_hot. fs_hot is therefore the worst corner for sleep current, although the specification's row is at ff_hot. A running clock adds about 2.5 uA at ff_hot (sleepclk bench).
 
+## Behavioural model
+
+The model (regfile/model.py) gives read access as the sum of four stages. The clock stage runs from the CLK pin to RCLK on the ready edge, where RCLK waits for ISO to fall, because that read is the slowest at every corner. The wordline stage runs from RCLK to the centre of the rise of a stack's current, not to RWL at half the supply, because the stack is still turning on while RWL rises, and timing it from the 50% point left the bitline stage 20 to 24% short. The bitline stage is the read bitline's capacitance times the swing from the precharge level to the sense inverter's trip, over the stack's current with all 32 stacks of the row on the four footers. The output stage is timed on real reads of the column deck, because a linear bitline ramp read 6 to 14% fast. The energies per read, per write and per idle cycle come from the same decks. The sleep model (regfile/sleep_model.py) sums subthreshold and junction leakage of the array, the header with VDDP settled, the holders and the sequencer, each fitted to its block deck at two supplies and three temperatures, and charges VDDP through segment 1 for the wake.
+
+The model leaves out the write address registers and predecode, the leakage of the array and the periphery while awake, and the periphery's short-circuit current while VDDP ramps. Its wake load uses a 12 pF estimate of the periphery, which draws more charge than the whole macro does, so its wake energy is an upper bound.
+
 ## Benches
 
 | bench | circuit | figures |
@@ -69,6 +75,7 @@ The array is 97% of the sleep current, about 6.6 nA a cell at ff_hot and 8.0 nA 
 | column | one read column of 16 cells under mismatch, each stack and footer its own instance, the other 15 bits of the read row discharging through the same four footers, the keeper case, a read of a 1, a write of one cell against its pull-up | keeper_margin_mv, trip_ns, write_ns, bounce_mv, trip_mv |
 | sleepclk | sequencer, header and clock tree asleep with CLK running at 100 MHz | sleep_ua |
 | hnm | one cell's butterfly, DC, 30 mismatch samples at ss_cold | hnm_mv |
+| model | command bench (regfile/model_bench.py). Block decks in benches/model/ set the model's parameters at the corner: the clock tree and sequencer through a wake and an idle cycle (clock stage, idle and address energy), the four tiles of rows 14 and 15 with their row drivers and the bitlines held by sources (wordline stage, stack current through the footers), the far column of eight tiles with the read columns and a write column (bitline capacitance, sense trip, output stage, read and write energy), and the sleep model's leakage and wake decks. It then runs the read bench's own deck at the same corner and compares | read_ns and its four stages, read_energy_pj, write_energy_pj, idle_energy_pj, sleep_ua by block, wake_ns, wake_energy_pj, transistor_read_ns, read_error_pct |
 | tile_read (signoff/tile.toml) | four extracted tiles along a row and the rest of the column, one read of a 1 with all 32 stacks of the row on | discharge time to the sense trip |
 
 Every output is sampled 4.5 ns after its edge and again at the next rising edge. The sleep bench's measurement fails the run if VDDP has not settled by the end of the first sleep. Every transient bench starts with `uic` from its initial conditions, because the operating point with a preset array took most of the run, and uses KLU. The whole-macro benches also use device bypass, which cut a read deck's run time by 17% with the same number of time points.
