@@ -14,20 +14,20 @@ vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130, with
 
 ## Results
 
-Every figure below comes from the clean-clone rehearsal of `.ci/run` on commit ed63ba1 (2026-12-21, 8 cores, `signoff run -j 6`), except the sleep bench's. That CI run lost the cold wake at ss_cold and fs_hot to a hold race on SLEEP in the bench (doc/failures.md), so its verdict was SIGNOFF FAIL, with the model row open, while the tile's own configuration ended in SIGNOFF PASS. The sleep bench's figures come from `signoff sim` runs of commit e52fe33 at each corner, which launches SLEEP from a kit flop, and at fs_hot from a run of the same deck made just before that commit, which differed only in a comment. Every bench that holds a tile simulates it from its extraction, and every other block from its schematic.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 16ca6c1 (2026-12-21, 8 cores, `signoff run -j 6`), where both configurations ended in SIGNOFF PASS. Every bench that holds a tile simulates it from its extraction, and every other block from its schematic. The datasheet (doc/datasheet.md) gives the macro's timing, power and pins as a user guide, with the run behind each figure.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
 | read access, CLK pin to valid data on both ports, 20 fF | at most 4.5 ns (stretch 3.5 ns) | 2.576 ns | ss_cold, -40 C | extracted tile | met, stretch met |
 | write complete from write wordline rise | at most 3 ns | 0.336 ns | ss_cold, -40 C | extracted tile | met |
-| power, two reads and one write of random data a cycle at 100 MHz | at most 2 mW | 1.063 mW | tt | extracted tile | met |
+| power, two reads and one write of random data a cycle at 100 MHz | at most 2 mW | 1.064 mW | tt | extracted tile | met |
 | function, checkerboard and inverse to every word, both ports every cycle | 0 bit errors | 0 | every corner | extracted tile | met |
 | ready after SLEEP falls, from VDDP at 0 V and after sleep | at most 20 ns | 10.16 ns | ss_cold | extracted tile | met |
 | read launched on the ready edge | 0 bit errors | 0 | every corner | extracted tile | met |
 | retention, every word on both ports after sleep with CLK stopped | 0 bit errors | 0 | every corner | extracted tile | met |
 | sleep current, VDDP settled, at ff_hot | at most 10 uA (stretch 2 uA) | 1.726 uA | ff_hot | extracted tile | met, stretch met at ff_hot |
 | hold noise margin, mean minus 3 sigma of 30 samples | at least 300 mV | 598.95 mV | ss_cold | schematic | met |
-| model read access against the transistors | within 10% | not measured | | | open, no model yet |
+| model read access against the transistors | within 10% | 1.70% | ss_cold | model against extracted tile | met |
 | sequencer cocotb bench | 0 failures | 0 | RTL | | met |
 | sequencer reset test in Icarus | 0 unknown outputs | 0 | RTL | | met |
 | routed sequencer setup slack, slow corner, 5% derate | at least 0 ns | 0.192 ns | ss_n40C_1v60 | routed | met |
@@ -37,10 +37,24 @@ Every figure below comes from the clean-clone rehearsal of `.ci/run` on commit e
 | sleep current with CLK running at 100 MHz, sequencer, header and clock tree | at most 10 uA | 2.556 uA | ff_hot | schematic | met |
 | read column keeper margin, mean minus 3 sigma of 30 samples | at least 0 mV | 395.1 mV | fs_hot | schematic | met |
 | read column wordline to sense trip, mean plus 3 sigma | at most 0.8 ns | 0.431 ns | fs_hot | schematic | met |
-| read column write against the pull-up, mean plus 3 sigma | at most 1.5 ns | 0.119 ns | sf_hot | schematic | met |
+| read column write against the pull-up, mean plus 3 sigma | at most 1.5 ns | 0.160 ns | fs_hot | schematic | met |
 | tile: bitline discharge to the sense trip, 16-row column, 32 stacks on | at most 0.8 ns | 0.472 ns | fs_hot | extracted tile | met |
 
-The last six rows are the project's own (signoff/regfile.toml and signoff/tile.toml). The tile is DRC-clean in both decks and matches its schematic (82 devices, 28 ports). Three planted faults are caught: ISO one edge late in the sequencer (cocotb bench), a bit cell whose second write device is wired to Q (the column's write row) and a footer gate left off FEN in the tile's script (LVS).
+The last six rows are the project's own (signoff/regfile.toml and signoff/tile.toml). The tile is DRC-clean in both decks and matches its schematic. Four planted faults are caught: ISO one edge late in the sequencer (cocotb bench), a bit cell whose second write device is wired to Q (the column's write rows), a footer gate left off FEN in the tile's script (LVS), and row footers drawn and entered at 1 um instead of 3 um (the tile's discharge, 1.24 ns at fs_hot).
+
+The narrow footers also move the model. At fs_hot its stack current falls from 50.6 uA to 16.5 uA, its bitline stage grows from 0.391 ns to 1.151 ns and its read access from 2.092 ns to 2.924 ns, against 2.105 ns and 2.844 ns on the transistors, so the model still agrees within 2.8% (`signoff sim` of the model bench at fs_hot on a copy of commit 701b9ab with the fault's patch applied). The read access row alone would not catch this fault, because 2.844 ns is still within 4.5 ns.
+
+The model at each corner, against the read bench's transistors at the corner's own temperature (model bench, same CI run):
+
+| corner | clock (ns) | wordline (ns) | bitline (ns) | output (ns) | model read (ns) | transistors (ns) | error |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.683 | 0.254 | 0.267 | 0.406 | 1.610 | 1.609 | 0.06% |
+| ss_cold, 1.62 V, -40 C | 1.094 | 0.428 | 0.365 | 0.732 | 2.620 | 2.576 | 1.70% |
+| ff_hot, 1.98 V, 100 C | 0.544 | 0.188 | 0.224 | 0.277 | 1.232 | 1.237 | 0.41% |
+| sf_hot, 1.62 V, 100 C | 0.822 | 0.312 | 0.325 | 0.473 | 1.932 | 1.955 | 1.17% |
+| fs_hot, 1.62 V, 100 C | 0.870 | 0.331 | 0.391 | 0.501 | 2.092 | 2.105 | 0.64% |
+
+At tt the model gives 4.90 pJ a read of both ports, 1.95 pJ a write, 2.95 pJ an idle cycle and 112.6 pJ a wake, and at ff_hot 6.11, 2.47, 3.82 and 141.3 pJ. Sleeping saves energy once the macro would idle for more than 382 ns at tt and 374 ns at ff_hot. `make model-sweep` gives the sleep current over the whole supply and temperature range and the power study (doc/model-sweep.md), and `make pin-timing` the set-up and hold at the pins (doc/pin-timing.md), both run outside CI.
 
 Read access and output hold, in ns, at -40 C and 100 C. The output hold is the time from the CLK pin's rise to the first output leaving its previous level by 10% of the supply, the least over every output and edge.
 
@@ -58,18 +72,19 @@ The whole-macro benches at each corner. Only the power at tt and the sleep curre
 
 | corner | macro errors | power (mW) | wake errors | retention errors | sleep (uA) | ready (ns) | inrush peak (mA) | VDDP at the cold wake (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0 | 1.063 | 0 | 0 | 0.006 | 10.09 | 48.5 | 12.0 |
-| ss_cold, 1.62 V, -40 C | 0 | 0.827 | 0 | 0 | 0.002 | 10.16 | 31.0 | 11.0 |
+| tt, 1.8 V, 27 C | 0 | 1.064 | 0 | 0 | 0.006 | 10.09 | 48.5 | 12.0 |
+| ss_cold, 1.62 V, -40 C | 0 | 0.828 | 0 | 0 | 0.002 | 10.16 | 31.0 | 11.0 |
 | ff_hot, 1.98 V, 100 C | 0 | 1.454 | 0 | 0 | 1.726 | 10.07 | 59.4 | 12.5 |
 | sf_hot, 1.62 V, 100 C | 0 | 0.867 | 0 | 0 | 0.031 | 10.12 | 34.6 | 9.3 |
-| fs_hot, 1.62 V, 100 C | 0 | 0.928 | 0 | 0 | 2.084 | 10.11 | 35.1 | 10.1 |
+| fs_hot, 1.62 V, 100 C | 0 | 0.926 | 0 | 0 | 2.084 | 10.11 | 35.1 | 10.1 |
 
-The worst sleep current is at fs_hot, where the array leaks more than at ff_hot. doc/architecture.md splits it by where it flows. A clock that keeps running through sleep adds the sleepclk bench's figure, 1.74 to 2.56 uA over the five corners (`signoff sim` runs of the sequencer's gated netlist on 2026-12-21, before commit ef339f4).
+The worst sleep current is at fs_hot, where the array leaks more than at ff_hot. doc/architecture.md splits it by where it flows. A clock that keeps running through sleep adds the sleepclk bench's figure, 1.74 to 2.56 uA over the five corners.
 
+Four items stand open in signoff/pending, which CI prints: the 32-by-32 file of the specification's later part, CI's budget of 150 CPU-minutes (below and doc/ci-cost.md), the crossing of passives against transistors, which `signoff` cannot give the extracted tile (a stand-in run by hand with the tile's capacitance scaled moved read access by -1% and +3%, doc/crossings.md), and the kick that a write's bitlines give the read bitlines through the extracted tile's coupling, which the read bench leaves out (the macro bench, which reads both ports while it writes in every cycle, reads every bit right at every corner).
 
 ## Tools
 
-The project needs `signoff`, the project's installed sign-off command (`signoff help`). It runs every bench of signoff/regfile.toml at every corner and holds each figure to the specification, and signoff/tile.toml checks the drawn tile's DRC, LVS and bitline discharge. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which CI prints. The rest comes with the machine: ngspice, Yosys, Icarus Verilog, OpenROAD's flow, Magic, netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, pytest, cocotb) come from PyPI.
+The project needs `signoff`, the project's installed sign-off command (`signoff help`). It runs every bench of signoff/regfile.toml at every corner and holds each figure to the specification, and signoff/tile.toml checks the drawn tile's DRC, LVS and bitline discharge. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which CI prints. The rest comes with the machine: ngspice, Yosys, Icarus Verilog, OpenROAD's flow, Magic, netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, pytest, cocotb, matplotlib) come from PyPI.
 
 ## Use
 
@@ -80,7 +95,14 @@ make
 make check
 ```
 
-`make check` is what `.ci/run` calls, with `-j` sized from the cores and the memory. To work on one bench at one corner, run `signoff sim signoff/regfile.toml read --corner ss_cold` (benches: macro, read, write, column, hnm, sleepclk, sequencer, sequencer_flow, sleep, and tile_read in signoff/tile.toml). `make crossings` runs each block's shortest bench at the crossing corners, outside CI (doc/crossings.md), and `make tile-png` redraws doc/tile.png.
+`make check` is what `.ci/run` calls, with `-j` sized from the cores and the memory. To work on one bench at one corner, run `signoff sim signoff/regfile.toml read --corner ss_cold` (benches: macro, read, write, column, hnm, sleepclk, sequencer, sequencer_flow, sleep, and tile_read in signoff/tile.toml). The model bench, `signoff sim signoff/regfile.toml model --corner tt`, prints the model's parameters and figures beside the read bench's transistors. These targets run outside CI and write their records under doc/:
+
+| target | what it does | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
+| `make model-sweep` | sleep current from the model over 1.62 to 1.98 V and -40 to 100 C at each process corner, with the transistor points, the footers in figures and the cycle-level power study (about 6 minutes on 8 cores) | doc/model-sweep.md, run on a clean clone of commit 16ca6c1 |
+| `make pin-timing` | set-up and hold of each input group at the pins, by bisection (about 28 CPU-minutes) | doc/pin-timing.md, runs on commit 16ca6c1 with the target's own files added |
+| `make datasheet` | the datasheet's plots from the last CI run's output, or from runs of its own where there is none | doc/read.png, doc/wake.png, doc/sleep_current.png, doc/tile.png, made on the clean clone of commit 16ca6c1 from its CI run |
 
 ## Cost of the benches
 
@@ -129,12 +151,12 @@ A read returns the word as it was before the write of the same cycle. A write ha
 | folder | contents |
 |---|---|
 | cells/ | leaf blocks, one SPICE subcircuit a file, each size with its reason |
-| layout/ | the tile's Magic script and the script for its picture |
+| layout/ | the tile's Magic script |
 | netlist/ | the levels above: array, array with only its far corner drawn, core, macro, and the reduced cores of the read and write benches |
-| benches/ | ngspice decks, the bench harnesses, and stimulus generated by `regfile/stimulus.py` |
-| regfile/ | stimulus generator and the benches' measurements (Python) |
+| benches/ | ngspice decks, the bench harnesses, stimulus generated by `regfile/stimulus.py`, and the model's block decks (benches/model/) |
+| regfile/ | stimulus generator, the benches' measurements, the behavioural model and its bench, the sweeps and the datasheet's plots (Python) |
 | rtl/, synth/, flow/, mk/ | sequencer RTL, its synthesis to kit cells, its stock OpenROAD flow |
 | tests/ | pytest tests of the measurements, the sequencer's cocotb bench and reset test, planted faults |
-| signoff/ | configurations, locked limits, pending list |
+| signoff/ | configurations, locked limits, pending list, and in signoff/sweep/ the configurations of the sweeps outside CI |
 | crossings/ | corners at the crossings of the specification's ranges |
-| doc/ | architecture as built, design review, design failures, crossings, the tile's picture |
+| doc/ | datasheet and its plots, architecture as built, design review, design failures, crossings, model sweep, pin timing, CI cost |

@@ -112,7 +112,14 @@ Read wordline rise to the sense trip on a 16-row read bitline, with the drawn ti
 
 Every block works at every crossing, and every figure meets its limit, the column and hold-margin figures as nominal values.
 
-The two crossings of parasitics against transistors gave the figures of ss_cold and ff_hot to the last printed digit, except read access at ss_cold_lowrc and -40 C, which is 0.8 ps slower than at ss_cold. The R and C corner selects only the kit's resistor and capacitor models. The extracted tile's wire capacitance is a set of plain capacitors at Magic's nominal values, and the estimated wire loads of the benches are plain capacitors too, so neither follows the corner. The only kit passives in these benches are the poly resistors of the kit tie cells that hold fixed inputs in the read and write benches, and the two on the read address account for the 0.8 ps. You should therefore read ss_cold_lowrc and ff_hot_highrc as repeats of ss_cold and ff_hot. The crossing of passives against transistors has not been exercised on the extracted tile, and it stands in signoff/pending for that reason.
+The two crossings of parasitics against transistors gave the figures of ss_cold and ff_hot to the last printed digit, except read access at ss_cold_lowrc and -40 C, which is 0.8 ps slower than at ss_cold. The R and C corner selects only the kit's resistor and capacitor models. The extracted tile's wire capacitance is a set of plain capacitors at Magic's nominal values, and the estimated wire loads of the benches are plain capacitors too, so neither follows the corner. The only kit passives in these benches are the poly resistors of the kit tie cells that hold fixed inputs in the read and write benches, and the two on the read address account for the 0.8 ps. You should therefore read ss_cold_lowrc and ff_hot_highrc as repeats of ss_cold and ff_hot. The crossing of passives against transistors has therefore not been exercised by `signoff`, and it stands in signoff/pending for that reason.
+
+As a stand-in, every capacitor of the extracted tile was scaled by the kit's field-oxide capacitance factor of its cap corners (0.81 low, 1.19 high) in the read bench's decks from the clean-clone CI run of commit 16ca6c1, and the decks were run again by hand with ngspice and measured by the read bench's own script. The benches' estimated wire loads were left at their values.
+
+| crossing | tile capacitance | access (ns) | output hold (ns) | wrong bits | at the CI corner |
+|---|---|---|---|---|---|
+| ss_cold, -40 C, low parasitics | 0.81 times | 2.551 | 0.824 | 0 | 2.576, 0.824 |
+| ff_hot, 100 C, high parasitics | 1.19 times | 1.271 | 0.399 | 0 | 1.237, 0.399 |
 
 The one crossing that differs from a CI corner is ff_hot_lowvdd. Its figures lie between those of ff_hot and fs_hot, except the nominal hold margin, which is below both. Against ff_hot, read access moved most, from 1.237 to 1.672 ns at 100 C (35% slower), and write time by about as much (0.165 to 0.222 ns). The read that sets access is the one launched on the ready edge at every corner run here, 0.37 to 0.70 ns behind the slowest later read of the same run (1.18 ns at ff_hot_lowvdd and 100 C), because RCLK waits for ISO to fall. The later reads moved by the same 35%. The tile's bitline discharge moved from 0.294 to 0.367 ns, so the bitline accounts for under a fifth of the 0.43 ns that read access gained, and the rest is the gates of the clock tree, decoder, sense and output at the lower supply. The nominal keeper margin is 629 mV there, against 796 mV at the same process and 1.98 V (ff_hot_highrc), because the bitline's lowest level and the sense trip both scale with the supply. The nominal hold margin fell from 678 to 608 mV (627 mV at fs_hot), still above the 596 mV of sf_hot, which stays the lowest. Write hold rose from 0.254 to 0.460 ns at -40 C. In the write waveforms the previous wordline's fall through 10% of the supply moved from 0.466 to 0.630 ns after the clock edge, and the first movement of the next data on the write bitlines from 0.720 to 1.089 ns, so the next data, which passes the slow inverters before the write drivers, is delayed more at the low supply than the wordline's fall. Sleep current with CLK running fell from 2.56 to 1.98 uA, close to the supply ratio. The current is mostly the clock's switching rather than leakage, as ss_cold at -40 C, where leakage is negligible, still draws 1.74 uA.
 

@@ -52,3 +52,12 @@ In the first clean-clone CI of the split benches, the sleep bench lost the cold 
 
 ## Sequencer state lost with long time steps
 With a TMAX of 500 ns through the 50 us stopped-clock sleep, READY rose 8.5 us into the sleep at fs_hot, and the next wake read every word wrong. No clock edge reached the sequencer then, and the same deck with a TMAX of 50 ns kept the sequencer asleep and every word through the run. The sleep bench keeps a TMAX of 50 ns, which costs about a minute a run.
+
+## Mixed corners taken the wrong way round
+The column rows were placed on the belief that the kit's fs corner has fast nfets. It has slow ones: a 1 um by 0.15 um nfet_01v8 carries 437 uA at fs and 514 uA at sf (1.8 V, 27 C), and a pfet_01v8 207 uA and 159 uA. The write against its pull-up therefore ran only at its easiest mixed corner, and the keeper case at the corner where the lvt stacks leak least. The write row now also runs at fs_hot (0.160 ns) and the keeper row at sf_hot (592 mV), and the design review's C9 records the case.
+
+## Model's wordline stage ended too early
+With the wordline stage timed to RWL at half the supply, the model's bitline stage came out 20 to 24% short at every corner, because the read stack is still turning on while RWL rises and draws little current until it is near the top. The stage now ends at the centre of the rise of the stack's current, and the bitline stage takes the stack's current averaged over the swing.
+
+## Sequencer leakage deck started between states
+The sleep model's sequencer deck first started from an operating point. At ss and 100 C one of the sequencer's latches settled between its states and drew about 5 uA. The deck now starts from 0 V with a reset pulse, as the whole-macro benches do, and the model checks that the sequencer's outputs are at their sleep levels before it takes the current.

@@ -1,0 +1,182 @@
+# vilgate regfile datasheet
+
+vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130 with two read ports (A and B) and one write port. It is made for the integer pipeline of a duty-cycled RISC-V processor at 100 MHz. The storage cell is a 10T cell with two single-ended read stacks, and the read stacks of a row end on a footer that is on only while a port reads that row. Between bursts you can put the periphery to sleep behind its two-segment header. The array stays on VDD and keeps every word, and the macro accepts accesses again on the second clock edge after you release SLEEP.
+
+Every figure on this page names the run that made it. Figures marked "model" come from the behavioural model (regfile/model.py and regfile/sleep_model.py), whose parameters come from block simulations at the same corner. "Extracted tile" means a transistor bench in which every tile is simulated from its layout extraction and every other block from its schematic, and "schematic" means a transistor bench with no drawn block. The periphery is not drawn yet.
+
+## Block diagram
+
+```
+ SLEEP, RST_N ──► sequencer (VDD, gated clock) ──► SEG1_N, SEG2_N ──► header ──► VDDP (26.8 pF decoupling)
+                                               └─► ISO, READY
+ CLK ──► clock tree (VDDP) ──┬─► read address latches ─► predecode A, B ─► clocked NAND drivers ─► RWLA, RWLB, FEN
+                             ├─► write registers ─► predecode W (with WE) ─► clocked NAND drivers ─► WWL
+                             │                   └─► write drivers ─► WBL, WBLB
+                             └─► precharge, output latches
+ array of 8 x 4 drawn tiles, 16 x 16 10T cells (VDD) ──► RBLA, RBLB ──► keeper, skewed sense ──► output latch ──► gated driver ──► QA, QB
+```
+
+## Pins
+
+| pin | direction | supply | function |
+|---|---|---|---|
+| CLK | in | VDDP, VDD | clock, 100 MHz, duty cycle 45% to 55%, may stop at either level in sleep or keep running |
+| RA[3:0], RB[3:0] | in | VDDP | read addresses of ports A and B, sampled at the rising edge |
+| WA[3:0], WE, D[15:0] | in | VDDP | write address, write enable and data, sampled at the rising edge |
+| QA[15:0], QB[15:0] | out | VDDP | read data, valid at most 4.5 ns after CLK rises, low while asleep |
+| SLEEP | in | VDD | sleep request, synchronous to CLK |
+| RST_N | in | VDD | asynchronous reset of the sequencer, which leaves the macro asleep |
+| READY | out | VDD | high while accesses are accepted |
+| VDD, VSS | supply | | 1.62 V to 1.98 V, -40 C to 100 C |
+
+Launch SLEEP from a flop on CLK. The sequencer's flops sample it through their clock gates about 0.3 ns after the CLK pin's edge at ss_cold, and a kit sky130_fd_sc_hd__dfxtp_1 on the same clock holds it 0.26 ns longer than that. Each output is specified into 20 fF.
+
+## Operation
+
+### Access
+
+Every input is sampled at the rising edge of CLK. Each port reads its word in the high phase, and QA and QB are valid at most 4.5 ns after the edge and held until just after the next rising edge. A write uses the whole cycle: the write drivers put the data on the write bitlines from the rising edge, and the write wordline rises in the low phase. A cycle with WE low writes nothing, whatever WA holds. A read of the word that is written in the same cycle returns the old word, so your pipeline must bypass it.
+
+An output that holds a 1 dips toward 0 just after each rising edge, while its latch is open onto a precharged bitline. Sample the outputs no earlier than the access time after the edge and no later than the output hold time after the next rising edge.
+
+### Sleep
+
+Raise SLEEP for one rising edge. That edge drops READY, raises ISO and turns both header segments off. Every wordline, footer enable and output driver is then held low in logic, QA and QB go low, and VDDP decays slowly through the periphery's leakage. Do not launch an access on the edge that sees SLEEP high. From that edge on, CLK may stop at either level or keep running. The sequencer gates its own clock while asleep, so a running clock adds little (see Power).
+
+### Wake
+
+Drop SLEEP before a rising edge. The sequencer turns segment 1 on at the next falling edge, and segment 1 brings VDDP up within the low phase. At the next rising edge (the ready edge) it turns segment 2 on, drops ISO and raises READY. You may launch a read and a write on the ready edge. The wake therefore takes half a cycle to one and a half cycles from SLEEP falling, and the first write wordline rises only in the low phase after the ready edge.
+
+RST_N low puts the sequencer in its sleep state at once. Hold SLEEP high while you release RST_N, as every bench does, and then wake the macro as above.
+
+## Timing
+
+All times are at the CLK pin's 50% crossing, at 100 MHz.
+
+| parameter | value | corner | source and run |
+|---|---|---|---|
+| read access, CLK rise to valid data on both ports, 20 fF | at most 2.576 ns | ss_cold, -40 C | extracted tile, read bench, the clean-clone CI run of commit 16ca6c1 |
+| output hold, CLK rise to the first output moving by 10% of the supply | at least 0.385 ns | ff_hot, -40 C | extracted tile, read bench, the clean-clone CI run of commit 16ca6c1 |
+| write complete from the write wordline's rise | at most 0.336 ns | ss_cold, -40 C | extracted tile, write bench, the clean-clone CI run of commit 16ca6c1 |
+| previous write wordline falling to the next data on the bitlines | at least 0.254 ns | ff_hot, -40 C | extracted tile, write bench, the clean-clone CI run of commit 16ca6c1 |
+| CLK high and low times | at least 4.5 ns each (45% to 55% duty cycle) | every corner | the macro bench runs a 4.5 ns high phase and the sleep bench a 4.5 ns low phase, the clean-clone CI run of commit 16ca6c1 |
+| wake, SLEEP falling to READY, VDDP from 0 V | at most 10.16 ns | ss_cold | extracted tile, sleep bench, the clean-clone CI run of commit 16ca6c1 |
+| segment 1 ramp, falling edge to VDDP at 95% | 2.39 ns to 4.01 ns (at most 4.5 ns) | ff_hot to ss_cold | model, doc/model-sweep.md |
+
+Set-up and hold at the pins, between 50% crossings, from `make pin-timing` (doc/pin-timing.md, runs on commit 16ca6c1). Set-up is the worst of ss_cold, sf_hot and tt, and hold the worst of ff_hot at both temperature ends and tt. A negative hold time means that the input may change that long before the edge.
+
+| input | set-up | corner | hold | corner |
+|---|---|---|---|---|
+| RA, RB | 0.611 ns | ss_cold, -40 C | -0.056 ns | ff_hot, -40 C |
+| WA | 0.485 ns | ss_cold, -40 C | -0.057 ns | ff_hot, -40 C |
+| D | 0.488 ns | ss_cold, -40 C | -0.038 ns | ff_hot, -40 C |
+| WE | 0.485 ns | ss_cold, -40 C | -0.040 ns | ff_hot, -40 C |
+
+These searches moved address bit 0 of each port and data bits 12 to 15, and no mismatch was simulated. SLEEP has no set-up or hold figure of its own; launch it as described under Pins.
+
+Read access and output hold at each corner, in ns (extracted tile, read bench, the clean-clone CI run of commit 16ca6c1):
+
+| corner | access, -40 C | access, 100 C | output hold, -40 C | output hold, 100 C |
+|---|---|---|---|---|
+| tt, 1.8 V | 1.580 | 1.643 | 0.527 | 0.522 |
+| ss_cold, 1.62 V | 2.576 | 2.480 | 0.824 | 0.752 |
+| ff_hot, 1.98 V | 1.134 | 1.237 | 0.385 | 0.399 |
+| sf_hot, 1.62 V | 2.125 | 1.955 | 0.702 | 0.618 |
+| fs_hot, 1.62 V | 2.060 | 2.105 | 0.665 | 0.643 |
+
+The read launched on the ready edge sets the access figure at every corner, because the read clock waits for ISO to fall.
+
+## Power and energy
+
+The energies are the model's at each corner (model bench, the clean-clone CI run of commit 16ca6c1), and the power at tt is also measured on the whole macro.
+
+| corner | read, both ports (pJ) | write (pJ) | idle cycle (pJ) | two reads and a write a cycle (mW) | whole macro (mW) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 4.90 | 1.95 | 2.95 | 0.980 | 1.064 |
+| ss_cold, 1.62 V, -40 C | 3.83 | 1.50 | 2.35 | 0.768 | 0.828 |
+| ff_hot, 1.98 V, 100 C | 6.11 | 2.47 | 3.82 | 1.240 | 1.454 |
+| sf_hot, 1.62 V, 100 C | 3.92 | 1.52 | 2.43 | 0.787 | 0.867 |
+| fs_hot, 1.62 V, 100 C | 4.01 | 1.75 | 2.49 | 0.825 | 0.926 |
+
+The read energy covers both ports reading random addresses, with the clock's share of the cycle counted in the idle cycle. The last column is the macro bench's measured power over its ten random cycles (extracted tile).
+
+At tt the model gives 8% less than the whole macro, because it leaves out the write address registers and predecode and the leakage of the array and the periphery while awake.
+
+Sleep current with CLK stopped and VDDP settled, from the whole-macro sleep bench (extracted tile, the clean-clone CI run of commit 16ca6c1):
+
+| corner | sleep current | model |
+|---|---|---|
+| tt, 1.8 V, 27 C | 0.006 uA | 0.004 uA |
+| ss_cold, 1.62 V, -40 C | 0.002 uA | 0.0002 uA |
+| ff_hot, 1.98 V, 100 C | 1.726 uA | 1.750 uA |
+| sf_hot, 1.62 V, 100 C | 0.031 uA | 0.034 uA |
+| fs_hot, 1.62 V, 100 C | 2.084 uA | 2.074 uA |
+
+At the cold corners the transistor figure is mostly ngspice's gmin of 1e-12 S across every reverse-biased junction, which the model's decks leave out (doc/model-sweep.md).
+
+The limit of 10 uA and the stretch goal of 2 uA are specified at ff_hot, 1.98 V and 100 C. fs_hot draws more, because the array leaks more there, and so the stretch goal holds at its own corner only. The array carries about 97% of the sleep current. A clock that keeps running through sleep adds the sequencer's and the clock tree's share, 1.74 uA to 2.56 uA over the five corners (sleepclk bench, schematic, the clean-clone CI run of commit 16ca6c1).
+
+![Sleep current against temperature](sleep_current.png)
+
+The model's sleep current over the whole range of supply and temperature at each process corner is in doc/model-sweep.md (`make model-sweep`), with the transistor points beside it. At 1.98 V and 100 C it lies within 1.4% of the whole macro at ff, fs and sf and within 10.4% at ss.
+
+A wake costs 87.7 pJ (ss_cold) to 141.3 pJ (ff_hot) in the model. This is an upper bound: the model charges VDDP's load with a 12 pF estimate of the periphery, and draws 37% more charge than the whole macro did up to the ready edge. Sleeping saves energy once the macro would otherwise idle for more than about 380 ns (382 ns at tt, 374 ns at ff_hot, model).
+
+## Area
+
+The drawn tile of 2 rows by 4 bits with its two row footers measures 17.2 um by 9.4 um (162.8 um2), so a bit cell takes 3.6 um by 4.7 um. The array of 8 by 4 tiles is 68.8 um by 75.2 um (5,170 um2). The periphery is not drawn yet, so the macro's outline is not known.
+
+![The drawn tile](tile.png)
+
+## Every row of the specification
+
+Every figure in this table comes from the clean-clone CI run of commit 16ca6c1 (`.ci/run`, 2026-12-21), whose two configurations ended in SIGNOFF PASS, except where the run is named. "Worst" is the worst over the corners and temperatures that the row runs at.
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| read access, CLK pin to valid data on both ports, 20 fF, far tile extracted | at most 4.5 ns | 2.576 ns | ss_cold, -40 C | extracted tile |
+| read access, stretch | at most 3.5 ns | 2.576 ns, met | ss_cold, -40 C | extracted tile |
+| write complete from wordline rise | at most 3 ns | 0.336 ns | ss_cold, -40 C | extracted tile |
+| power, two reads and one write of random data a cycle, 100 MHz | at most 2 mW | 1.064 mW | tt | extracted tile |
+| function at typical, checkerboard and inverse, both ports every cycle | 0 bit errors | 0 | tt | extracted tile |
+| function at every corner | 0 bit errors | 0 | every corner | extracted tile |
+| ready after SLEEP falls, from VDDP at 0 V and after sleep | at most 20 ns | 10.16 ns | ss_cold | extracted tile |
+| read launched on the ready edge | 0 bit errors | 0 | every corner | extracted tile |
+| retention after 1 us of sleep with CLK stopped (and after 50 us) | 0 bit errors | 0 | every corner | extracted tile |
+| whole-macro sleep current, 1.98 V, fast, 100 C | at most 10 uA | 1.726 uA | ff_hot | extracted tile |
+| sleep current, stretch | at most 2 uA | 1.726 uA, met | ff_hot | extracted tile |
+| hold noise margin, mean minus 3 sigma of 30 samples | at least 300 mV | 598.95 mV | ss_cold | schematic |
+| model read access against the transistors | within 10% | 1.70% | ss_cold | model against extracted tile |
+| sequencer cocotb bench | 0 failures | 0 | RTL | RTL |
+| sequencer reset test in Icarus | 0 unknown outputs | 0 | RTL | RTL |
+| routed sequencer setup slack, 5% derate | at least 0 ns | 0.192 ns | slow Liberty corner | routed |
+| routed sequencer hold slack, 5% derate | at least 0 ns | 0.323 ns | fast Liberty corner | routed |
+| routed sequencer violations | 0 | 0 | | routed |
+| 32-word by 32-bit file with four read ports | announced | not built | | |
+
+The model's read error at each corner is 0.06% (tt), 1.70% (ss_cold), 0.41% (ff_hot), 1.17% (sf_hot) and 0.64% (fs_hot).
+
+The project holds itself to these rows as well:
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| write hold, previous write wordline at 10% to the next data's first 10% on its bitlines | at least 0.1 ns | 0.254 ns | ff_hot, -40 C | extracted tile |
+| sleep current with CLK running at 100 MHz | at most 10 uA | 2.556 uA | ff_hot | schematic |
+| read column keeper margin, mean minus 3 sigma of 30 samples | at least 0 mV | 395.1 mV | fs_hot | schematic |
+| read column wordline to sense trip, mean plus 3 sigma | at most 0.8 ns | 0.431 ns | fs_hot | schematic |
+| read column write against its pull-up, mean plus 3 sigma | at most 1.5 ns | 0.160 ns | fs_hot | schematic |
+| tile: bitline discharge to the sense trip, 16-row column, 32 stacks on | at most 0.8 ns | 0.472 ns | fs_hot | extracted tile |
+
+Four items are open and stand in signoff/pending: the 32-by-32 file, CI's budget of 150 CPU-minutes (doc/ci-cost.md), the crossing of passives against transistors on the extracted tile, which `signoff` cannot give it (doc/crossings.md has a stand-in run by hand), and the kick that a write's bitlines give the read bitlines, which the read bench leaves out.
+
+## Waveforms
+
+The slowest read of the read bench, at its worst corner (CLK at the pin, the read wordline, the read bitline and the output):
+
+![Read at the worst corner](read.png)
+
+The cold wake at ss_cold, from VDDP at 0 V, with a 4.5 ns low phase:
+
+![Cold wake](wake.png)
+
+The plots are made by `make datasheet` (regfile/datasheet.py) from the output of the runs named above.
