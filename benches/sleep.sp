@@ -3,10 +3,9 @@ sleep bench, whole register file from a cold wake through two sleeps
 .include benches/harness.spice
 .include benches/sleep_stim.spice
 
-* Damp the trapezoidal rule slightly, because its plain form rings the supply current by +-10 uA
-* around a sleep current of nanoamps over 50 ns steps. At fs_hot this gave Gear's figures (sleep
-* current to four digits) with a fifth fewer iterations.
-.option method=trap xmu=0.45
+* Gear integration, because trapezoidal steps of 50 ns ring the supply current by +-10 uA around
+* a sleep current of nanoamps.
+.option method=gear
 
 * Bypass skips a device whose terminals have not moved since its last evaluation. It cut the
 * run time of a 1,750-device read deck by 17%, with the same number of time points.

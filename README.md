@@ -106,24 +106,24 @@ make check
 
 ## Cost of the benches
 
-The clean-clone rehearsal of `.ci/run` on commit ed63ba1 took 39 minutes 11 s of wall time on 8 cores with `signoff run -j 6`, and 207 CPU-minutes in all (`/usr/bin/time` around `.ci/run`, user time). That is within the 40-minute budget on 8 cores and over the 150 CPU-minutes of the budget, which stands in signoff/pending. `.ci/run` sizes `-j` from the cores and from the whole-macro runs' peak, 3.4 GB each with 2.5 GB kept for the rest, and the configuration lists the macro bench first and the sleep bench last. On 2 cores the same work would take about 105 minutes.
+The clean-clone run of `.ci/run` on commit 16ca6c1 took 37 minutes 1 s of wall time on 8 cores with `signoff run -j 6`, and 169 CPU-minutes of user time in all (`/usr/bin/time` around `.ci/run`). Other simulations shared the machine for the first half of that run. That is within the 40-minute budget on 8 cores and over the 150 CPU-minutes of the budget, which stands in signoff/pending after three recorded attempts (doc/ci-cost.md). CPU time on this machine varies by about a fifth between runs: in the next clean-clone run, of commit 3a6ee8e, the five macro runs took 89.8 CPU-minutes for the same iterations. `.ci/run` sizes `-j` from the cores and from the whole-macro runs' peak, 3.4 GB each with 2.5 GB kept for the rest, and the configuration lists the macro bench first, the sleep bench after the short benches and the model bench last. On 2 cores the same work would take about 85 to 100 minutes.
 
-Each figure below is the run time that ngspice reported for its own process (one thread) in that CI run, where five or six runs shared the machine at once, and its largest program size.
+Each figure below is the run time that ngspice reported for its own process (one thread) in the run of commit 16ca6c1, where five or six runs shared the machine at once, and the largest program size that a run of the bench reported. The write, column, sleepclk, hnm and tile_read decks print no program size, and their peaks are those of the rehearsal of commit ed63ba1.
 
 | bench | devices | runs in CI | time a run | CPU minutes in all | peak memory |
 |---|---|---|---|---|---|
-| macro | about 4,900 | 5 corners | 20 min | 100 | 3.5 GB |
-| sleep | about 4,900 | 5 corners | 14 min (15 min alone at commit e52fe33, with the shorter time step) | 69 | 3.5 GB |
-| read | 2,157 | 5 corners x 2 temperatures | 91 s | 15 | 1.5 GB |
-| write | 913 | 5 corners x 2 temperatures | 27 s | 4.4 | 0.65 GB |
-| column | about 420 | 30 samples at fs_hot, ss_cold and sf_hot, and 30 more for the planted fault | 8 s | 16 | 0.3 GB |
-| hnm | 10 | 30 samples at ss_cold | 1 s | 0.4 | 35 MB |
-| sleepclk | about 330 | ff_hot in that run, every corner from the next | 60 s | 1 (5 from the next) | 0.23 GB |
-| tile_read (signoff/tile.toml) | 11 extracted tiles and a column's periphery | 5 corners | 20 s | 1.7 | 0.8 GB |
+| macro | about 5,100 | 5 corners | 15.0 min | 74.7 | 3.5 GB |
+| sleep | about 5,100 | 5 corners | 10.3 min | 51.4 | 3.5 GB |
+| read | 2,157 | 5 corners x 2 temperatures | 73 s | 12.2 | 1.5 GB |
+| model | block decks, then the read bench's deck | 5 corners | 93 s | 7.7 | 1.5 GB |
+| column | about 420 | 30 samples at fs_hot, ss_cold and sf_hot, and 60 more for the planted fault | 4.4 s | 6.6 and 4.4 | 0.3 GB |
+| write | 913 | 5 corners x 2 temperatures | 23 s | 3.9 | 0.65 GB |
+| sleepclk | about 330 | 5 corners | 31 s | 2.6 | 0.23 GB |
+| hnm | 10 | 30 samples at ss_cold | 0.5 s | 0.3 | 35 MB |
+| tile_read (signoff/tile.toml) | 11 extracted tiles and a column's periphery | 5 corners, and 5 more for the planted fault | 16 s | 1.3 and 1.2 | 0.8 GB |
 | sequencer, sequencer_flow | 18 kit cells | once | 3 s and about 3 min | 4 | 0.6 GB |
 
-The whole-macro benches spend their time evaluating devices, about 0.25 s of CPU a time point for 4,900 devices, and take 80 to 90 time points a cycle. The macro bench runs 49 cycles and the sleep bench 26 cycles and 51 us of sleep, which takes about 2 minutes with a TMAX of 50 ns. Set-up takes about a minute for each.
-
+The whole-macro benches spend their time evaluating devices, about 5 Newton iterations a time point and 80 to 90 time points a cycle, which is about 17 s of CPU a simulated cycle. The macro bench runs 49 cycles and the sleep bench 26 cycles and 51 us of sleep. Set-up takes under a minute for each.
 
 ## Drawn tile
 

@@ -32,9 +32,13 @@ The rejections are truncation-error rejections, not failed Newton solves (itl4 c
 
 ## Attempt 3: damped trapezoidal integration in the sleep bench
 
-The sleep bench ran Gear integration, because the plain trapezoidal rule rings the supply current by about 10 uA around a sleep current of nanoamps over its 50 ns steps in the sleeps. The trapezoidal rule damped slightly (ngspice's xmu of 0.45 in place of 0.5) does not ring there. Run by hand on the sleep bench's deck at fs_hot, the corner where long steps once flipped a sequencer flop, it took 14,489 iterations and 3,012 time points against Gear's 17,680 and 3,711 in the CI run of commit 16ca6c1, 18% fewer iterations, and gave the same figures: every word right, sleep current 2.0837 uA against 2.0837 uA, ready 10.108 ns against 10.107 ns, VDDP at the cold wake 10.10 mV against 10.13 mV, and an inrush peak of 33.9 mA against 35.1 mA. xmu 0.4 took 14,306 iterations with the same figures. Through `signoff sim` of the changed bench, ff_hot gave 1.7263 uA against 1.7262 uA, ready 10.078 ns against 10.070 ns and every word right in 14,705 iterations against 18,289, and ss_cold every word right and ready 10.161 ns against 10.163 ns in 16,249 iterations against 20,541. At ss_cold, where the whole macro draws about 2 nA asleep, the damped rule read 6.9 nA against Gear's 1.7 nA, so a sleep current of a few nanoamps is within the integration's noise. The sleep bench now uses the damped rule. The same damping does nothing for the macro bench (table above).
+The sleep bench ran Gear integration, because the plain trapezoidal rule rings the supply current by about 10 uA around a sleep current of nanoamps over its 50 ns steps in the sleeps. The trapezoidal rule damped slightly (ngspice's xmu of 0.45 in place of 0.5) does not ring there. Run by hand on the sleep bench's deck at fs_hot, the corner where long steps once flipped a sequencer flop, it took 14,489 iterations and 3,012 time points against Gear's 17,680 and 3,711 in the CI run of commit 16ca6c1, 18% fewer iterations, and gave the same figures: every word right, sleep current 2.0837 uA against 2.0837 uA, ready 10.108 ns against 10.107 ns, VDDP at the cold wake 10.10 mV against 10.13 mV, and an inrush peak of 33.9 mA against 35.1 mA. xmu 0.4 took 14,306 iterations with the same figures. Through `signoff sim` of the changed bench, ff_hot gave 1.7263 uA against 1.7262 uA, ready 10.078 ns against 10.070 ns and every word right in 14,705 iterations against 18,289, and ss_cold every word right and ready 10.161 ns against 10.163 ns in 16,249 iterations against 20,541. At ss_cold, where the whole macro draws about 2 nA asleep, the damped rule read 6.9 nA against Gear's 1.7 nA.
 
-The clean-clone CI of commit 16ca6c1, with the model bench, the narrow-footer fault and the column rows at both mixed corners, took 37 minutes 1 s on 8 cores with `signoff run -j 6` (other simulations shared the machine for its first half) and 169 CPU-minutes of user time, of which ngspice's own runs were 166 minutes: macro 74.7, sleep 51.4, read 12.2, model 7.7, column 6.6 and 4.4 more for its planted fault, write 3.9, sleepclk 2.6, tile_read 1.3 and 1.2 for its planted fault, hnm 0.3. With the sleep bench's 18% the total comes to about 157 CPU-minutes. FINAL_RUN
+The clean-clone CI of commit 3a6ee8e, which had the damped rule, took 74,415 iterations in its five sleep runs against 92,663 with Gear, 20% fewer, but it failed. At tt the sleep bench's measurement found VDDP still moving at the end of the first sleep (5.44 mV over the last microsecond, against at most 5 mV) and the current changing by 84% in 500 ns, and gave no figure, so the wake, ready-edge read and retention rows had no value at tt. VDDP ended that sleep at 1.804 V, against 1.713 V under Gear in the CI run of commit 16ca6c1, where it moved 2.7 mV in the last microsecond. At 50 ns steps the damped rule does not follow VDDP's slow decay as Gear does, so the sleep bench went back to Gear, and its deck is again that of commit 16ca6c1.
+
+The same damping does nothing for the macro bench (table above).
+
+The clean-clone CI of commit 16ca6c1, with the model bench, the narrow-footer fault and the column rows at both mixed corners, took 37 minutes 1 s on 8 cores with `signoff run -j 6` (other simulations shared the machine for its first half) and 169 CPU-minutes of user time, of which ngspice's own runs were 166 minutes: macro 74.7, sleep 51.4, read 12.2, model 7.7, column 6.6 and 4.4 more for its planted fault, write 3.9, sleepclk 2.6, tile_read 1.3 and 1.2 for its planted fault, hnm 0.3. CPU time is itself uncertain by about a fifth on this machine. The CI run of commit 3a6ee8e took 198 CPU-minutes of user time and 35 minutes 54 s, and its five macro runs, with the same 128,313 iterations as those of commit 16ca6c1, took 89.8 minutes against 74.7. The budget is therefore missed by 10 to 30% depending on the run, with commit 16ca6c1's benches, which the project keeps.
 
 ## What would reach the budget
 

@@ -2,7 +2,7 @@
 
 vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130 with two read ports (A and B) and one write port. It is made for the integer pipeline of a duty-cycled RISC-V processor at 100 MHz. The storage cell is a 10T cell with two single-ended read stacks, and the read stacks of a row end on a footer that is on only while a port reads that row. Between bursts you can put the periphery to sleep behind its two-segment header. The array stays on VDD and keeps every word, and the macro accepts accesses again on the second clock edge after you release SLEEP.
 
-Every figure on this page names the run that made it. Figures marked "model" come from the behavioural model (regfile/model.py and regfile/sleep_model.py), whose parameters come from block simulations at the same corner. "Extracted tile" means a transistor bench in which every tile is simulated from its layout extraction and every other block from its schematic, and "schematic" means a transistor bench with no drawn block. The periphery is not drawn yet.
+Every transistor figure on this page comes from the clean-clone CI run of commit 16ca6c1 (`.ci/run`, 2026-12-21, both configurations SIGNOFF PASS), and so does every model figure, unless another run is named. Figures marked "model" come from the behavioural model (regfile/model.py and regfile/sleep_model.py), whose parameters come from block simulations at the same corner. "Extracted tile" means a transistor bench in which every tile is simulated from its layout extraction and every other block from its schematic, and "schematic" means a transistor bench with no drawn block. The periphery is not drawn yet.
 
 ## Block diagram
 
@@ -41,7 +41,7 @@ An output that holds a 1 dips toward 0 just after each rising edge, while its la
 
 ### Sleep
 
-Raise SLEEP for one rising edge. That edge drops READY, raises ISO and turns both header segments off. Every wordline, footer enable and output driver is then held low in logic, QA and QB go low, and VDDP decays slowly through the periphery's leakage. Do not launch an access on the edge that sees SLEEP high. From that edge on, CLK may stop at either level or keep running. The sequencer gates its own clock while asleep, so a running clock adds little (see Power).
+Raise SLEEP before a rising edge and keep it high while the macro sleeps. That edge drops READY, raises ISO and turns both header segments off. Every wordline, footer enable and output driver is then held low in logic, QA and QB go low, and VDDP decays slowly through the periphery's leakage. Do not launch an access on the edge that sees SLEEP high. From that edge on, CLK may stop at either level or keep running. The sequencer gates its own clock while asleep, so a running clock adds little (see Power).
 
 ### Wake
 
@@ -55,12 +55,12 @@ All times are at the CLK pin's 50% crossing, at 100 MHz.
 
 | parameter | value | corner | source and run |
 |---|---|---|---|
-| read access, CLK rise to valid data on both ports, 20 fF | at most 2.576 ns | ss_cold, -40 C | extracted tile, read bench, the clean-clone CI run of commit 16ca6c1 |
-| output hold, CLK rise to the first output moving by 10% of the supply | at least 0.385 ns | ff_hot, -40 C | extracted tile, read bench, the clean-clone CI run of commit 16ca6c1 |
-| write complete from the write wordline's rise | at most 0.336 ns | ss_cold, -40 C | extracted tile, write bench, the clean-clone CI run of commit 16ca6c1 |
-| previous write wordline falling to the next data on the bitlines | at least 0.254 ns | ff_hot, -40 C | extracted tile, write bench, the clean-clone CI run of commit 16ca6c1 |
-| CLK high and low times | at least 4.5 ns each (45% to 55% duty cycle) | every corner | the macro bench runs a 4.5 ns high phase and the sleep bench a 4.5 ns low phase, the clean-clone CI run of commit 16ca6c1 |
-| wake, SLEEP falling to READY, VDDP from 0 V | at most 10.16 ns | ss_cold | extracted tile, sleep bench, the clean-clone CI run of commit 16ca6c1 |
+| read access, CLK rise to valid data on both ports, 20 fF | at most 2.576 ns | ss_cold, -40 C | extracted tile, read bench |
+| output hold, CLK rise to the first output moving by 10% of the supply | at least 0.385 ns | ff_hot, -40 C | extracted tile, read bench |
+| write complete from the write wordline's rise | at most 0.336 ns | ss_cold, -40 C | extracted tile, write bench |
+| previous write wordline falling to the next data on the bitlines | at least 0.254 ns | ff_hot, -40 C | extracted tile, write bench |
+| CLK high and low times | at least 4.5 ns each (45% to 55% duty cycle) | every corner | the macro bench runs a 4.5 ns high phase and the sleep bench a 4.5 ns low phase |
+| wake, SLEEP falling to READY, VDDP from 0 V | at most 10.16 ns | ss_cold | extracted tile, sleep bench |
 | segment 1 ramp, falling edge to VDDP at 95% | 2.39 ns to 4.01 ns (at most 4.5 ns) | ff_hot to ss_cold | model, doc/model-sweep.md |
 
 Set-up and hold at the pins, between 50% crossings, from `make pin-timing` (doc/pin-timing.md, runs on commit 16ca6c1). Set-up is the worst of ss_cold, sf_hot and tt, and hold the worst of ff_hot at both temperature ends and tt. A negative hold time means that the input may change that long before the edge.
@@ -72,9 +72,9 @@ Set-up and hold at the pins, between 50% crossings, from `make pin-timing` (doc/
 | D | 0.488 ns | ss_cold, -40 C | -0.038 ns | ff_hot, -40 C |
 | WE | 0.485 ns | ss_cold, -40 C | -0.040 ns | ff_hot, -40 C |
 
-These searches moved address bit 0 of each port and data bits 12 to 15, and no mismatch was simulated. SLEEP has no set-up or hold figure of its own; launch it as described under Pins.
+These searches moved address bit 0 of each port and data bits 12 to 15, and no mismatch was simulated. SLEEP has no set-up or hold figure of its own. Launch it as described under Pins.
 
-Read access and output hold at each corner, in ns (extracted tile, read bench, the clean-clone CI run of commit 16ca6c1):
+Read access and output hold at each corner, in ns (extracted tile, read bench):
 
 | corner | access, -40 C | access, 100 C | output hold, -40 C | output hold, 100 C |
 |---|---|---|---|---|
@@ -88,7 +88,7 @@ The read launched on the ready edge sets the access figure at every corner, beca
 
 ## Power and energy
 
-The energies are the model's at each corner (model bench, the clean-clone CI run of commit 16ca6c1), and the power at tt is also measured on the whole macro.
+The energies are the model's at each corner (model bench), and the power at tt is also measured on the whole macro.
 
 | corner | read, both ports (pJ) | write (pJ) | idle cycle (pJ) | two reads and a write a cycle (mW) | whole macro (mW) |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The read energy covers both ports reading random addresses, with the clock's sha
 
 At tt the model gives 8% less than the whole macro, because it leaves out the write address registers and predecode and the leakage of the array and the periphery while awake.
 
-Sleep current with CLK stopped and VDDP settled, from the whole-macro sleep bench (extracted tile, the clean-clone CI run of commit 16ca6c1):
+Sleep current with CLK stopped and VDDP settled, from the whole-macro sleep bench (extracted tile) and from the model:
 
 | corner | sleep current | model |
 |---|---|---|
@@ -114,13 +114,15 @@ Sleep current with CLK stopped and VDDP settled, from the whole-macro sleep benc
 
 At the cold corners the transistor figure is mostly ngspice's gmin of 1e-12 S across every reverse-biased junction, which the model's decks leave out (doc/model-sweep.md).
 
-The limit of 10 uA and the stretch goal of 2 uA are specified at ff_hot, 1.98 V and 100 C. fs_hot draws more, because the array leaks more there, and so the stretch goal holds at its own corner only. The array carries about 97% of the sleep current. A clock that keeps running through sleep adds the sequencer's and the clock tree's share, 1.74 uA to 2.56 uA over the five corners (sleepclk bench, schematic, the clean-clone CI run of commit 16ca6c1).
+The limit of 10 uA and the stretch goal of 2 uA are specified at ff_hot, 1.98 V and 100 C. fs_hot draws more, because the array leaks more there, and so the stretch goal holds at its own corner only. The array carries about 97% of the sleep current. A clock that keeps running through sleep adds the sequencer's and the clock tree's share, 1.74 uA to 2.56 uA over the five corners (sleepclk bench, schematic).
+
+The plot gives the model's sleep current at 1.98 V against temperature for each process corner, with the whole macro's figures at 100 C (`make model-sweep` on a clean clone of commit 16ca6c1).
 
 ![Sleep current against temperature](sleep_current.png)
 
 The model's sleep current over the whole range of supply and temperature at each process corner is in doc/model-sweep.md (`make model-sweep`), with the transistor points beside it. At 1.98 V and 100 C it lies within 1.4% of the whole macro at ff, fs and sf and within 10.4% at ss.
 
-A wake costs 87.7 pJ (ss_cold) to 141.3 pJ (ff_hot) in the model. This is an upper bound: the model charges VDDP's load with a 12 pF estimate of the periphery, and draws 37% more charge than the whole macro did up to the ready edge. Sleeping saves energy once the macro would otherwise idle for more than about 380 ns (382 ns at tt, 374 ns at ff_hot, model).
+A wake costs 87.7 pJ (ss_cold) to 141.3 pJ (ff_hot) in the model. This is an upper bound, because the model charges VDDP's load with a 12 pF estimate of the periphery and draws 37% more charge than the whole macro did up to the ready edge (ff_hot). Sleeping saves energy once the macro would otherwise idle for more than about 380 ns (382 ns at tt, 374 ns at ff_hot, model).
 
 ## Area
 

@@ -61,3 +61,6 @@ With the wordline stage timed to RWL at half the supply, the model's bitline sta
 
 ## Sequencer leakage deck started between states
 The sleep model's sequencer deck first started from an operating point. At ss and 100 C one of the sequencer's latches settled between its states and drew about 5 uA. The deck now starts from 0 V with a reset pulse, as the whole-macro benches do, and the model checks that the sequencer's outputs are at their sleep levels before it takes the current.
+
+## Damped trapezoidal rule lost VDDP's slow decay
+To save iterations, the sleep bench was moved from Gear to the trapezoidal rule with a little damping (xmu 0.45). It gave Gear's figures at fs_hot, ff_hot and ss_cold with a fifth fewer iterations, but in CI at tt VDDP ended the 50 us sleep at 1.804 V against Gear's 1.713 V and was still moving 5.4 mV a microsecond, so the measurement refused the sleep as unsettled. With 50 ns steps the damped rule does not follow the slow decay of VDDP. The sleep bench is back on Gear (doc/ci-cost.md).
