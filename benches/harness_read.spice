@@ -11,13 +11,18 @@ Vbench vddb 0 {vdd}
 * clock through a kit clock buffer
 Rclk clk_src clk_in 100
 Xclkbuf clk_in 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_8
-* clock pins of the 27 input flops that this bench leaves out, 1.8 fF each
-Cclkpins clk 0 49f
+* clock pins of the 22 input flops that this bench leaves out, 1.8 fF each
+Cclkpins clk 0 40f
 
 * inputs launched from kit flops on the same clock
 Xf_ra0 clk ra0_d 0 0 vddb vddb ra0 sky130_fd_sc_hd__dfxtp_1
 Xf_rb0 clk rb0_d 0 0 vddb vddb rb0 sky130_fd_sc_hd__dfxtp_1
 Xf_sleep clk sleep_d 0 0 vddb vddb sleep sky130_fd_sc_hd__dfxtp_1
+Xf_we clk we_d 0 0 vddb vddb we sky130_fd_sc_hd__dfxtp_1
+Xf_d12 clk d12_d 0 0 vddb vddb d12 sky130_fd_sc_hd__dfxtp_1
+Xf_d13 clk d13_d 0 0 vddb vddb d13 sky130_fd_sc_hd__dfxtp_1
+Xf_d14 clk d14_d 0 0 vddb vddb d14 sky130_fd_sc_hd__dfxtp_1
+Xf_d15 clk d15_d 0 0 vddb vddb d15 sky130_fd_sc_hd__dfxtp_1
 
 * address bits that stay high, from kit tie cells
 Xtie_ra 0 0 vddb vddb ra_high tie_ra_low sky130_fd_sc_hd__conb_1
@@ -28,7 +33,7 @@ Vrst rst_src 0 PWL(0 0 7n 0 7.1n {vdd})
 Xrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_1
 
 * macro, with the read path only
-Xdut clk ra0 ra_high ra_high ra_high rb0 rb_high rb_high rb_high
+Xdut clk ra0 ra_high ra_high ra_high rb0 rb_high rb_high rb_high we d12 d13 d14 d15
 + qa12 qa13 qa14 qa15 qb12 qb13 qb14 qb15 sleep rst_n ready vpwr 0 read_regfile
 Vprobe vddp xdut.vddp 0
 

@@ -285,11 +285,14 @@ cases came out of that reading.
    * - C10
      - The extracted tile couples each write bitline into a read bitline by about 0.8 fF a
        tile, 6.4 fF over a column, or about a fifth of the supply on a 28 fF read bitline. A
-       write flips its bitlines at the rising edge while that cycle's reads evaluate, which can
-       slow a read or eat into the keeper's margin. Found in the model's column deck, where a
-       same-cycle write moved the read timing by up to 15%.
+       write flips its bitlines while that cycle's reads evaluate, which can slow a read or eat
+       into the keeper's margin. Found in the model's column deck, where a same-cycle write moved
+       the read timing by up to 15%. The read bench held the write bitlines still.
      - major
-     - Not fixed yet. The read bench holds the write bitlines still, so its access figure and
-       the column bench's keeper margin leave the kick out. The item stands in signoff/pending.
-     - macro bench: both ports read while a word is written in every cycle, 0 errors at every
-       corner; no access figure covers it
+     - The read bench keeps the data registers, the WE register and the write drivers of bits
+       12 to 15, and every read edge flips their write bitlines in the direction that couples
+       against that edge's reads. The bitlines flip about 2 ns after the edge at fs_hot, while
+       the reads evaluate. A bitline that must stay high dipped to 1.335 V against a sense trip
+       near 0.96 V at fs_hot, 100 C, and no bit read wrong. Access moved by at most 3% per case,
+       and the worst access, on the ready edge, by -1%.
+     - read bench ``access_ns`` and ``wrong_bits`` at every corner and both temperature ends

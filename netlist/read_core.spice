@@ -2,16 +2,16 @@
 
 .include netlist/array_far.spice
 
-.subckt read_core CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15
-+ ISO ISON VPWR VDDP VSS
+.subckt read_core CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WE D12 D13 D14 D15
++ QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15 ISO ISON VPWR VDDP VSS
 
 * clocks
 XCLK CLK ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS clock
 
 * clock pins left out, at 1.6 fF per um of gate width
-* CKL and CKLB: 21 write registers at 1.68 um each
-CCKL CKL VSS 56f
-CCKLB CKLB VSS 56f
+* CKL and CKLB: the 16 write registers left out, at 1.68 um each
+CCKL CKL VSS 43f
+CCKLB CKLB VSS 43f
 * RCLK: 28 row gates at 2.1 um, WCLK: 14
 CRCLK RCLK VSS 94f
 CWCLK WCLK VSS 47f
@@ -78,14 +78,32 @@ XIRB VDDP RWLB_IDLE VDDP VSS inv_3
 XIFEN VDDP FEN_IDLE VDDP VSS inv_3
 XIWWL VDDP WWL_IDLE VDDP VSS inv_4
 
+* write bitlines of the measured bits
+* A write flips its bitlines at the rising edge while the reads of the same cycle evaluate, and
+* the drawn tile couples each write bitline into a read bitline. Bits 12 to 15 keep their data
+* registers and write drivers, and the other write bitlines hold complementary levels.
+XFWE WE WER WERN CKL CKLB VDDP VSS wflop
+XFD12 D12 DR12 DRN12 CKL CKLB VDDP VSS wflop
+XFD13 D13 DR13 DRN13 CKL CKLB VDDP VSS wflop
+XFD14 D14 DR14 DRN14 CKL CKLB VDDP VSS wflop
+XFD15 D15 DR15 DRN15 CKL CKLB VDDP VSS wflop
+XWB1 WER WEN_N VDDP VSS inv_2
+XWB2 WEN_N WEN VDDP VSS inv_8
+CWEN WEN VSS 50f
+* pull-down gates of the 12 write drivers left out, 48 um
+CWENL WEN VSS 77f
+XWD12 DR12 DRN12 WEN WBL12 WBLB12 VDDP VSS write_driver
+XWD13 DR13 DRN13 WEN WBL13 WBLB13 VDDP VSS write_driver
+XWD14 DR14 DRN14 WEN WBL14 WBLB14 VDDP VSS write_driver
+XWD15 DR15 DRN15 WEN WBL15 WBLB15 VDDP VSS write_driver
+
 * array
-* The write bitlines sit high while WE is low, as the write drivers' pull-ups leave them.
 XARR WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL_IDLE WWL14 WWL15
 + RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA_IDLE RWLA14 RWLA15
 + RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB_IDLE RWLB14 RWLB15
 + FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN_IDLE FEN14 FEN15
-+ VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP
-+ VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP
++ VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP WBL12 WBL13 WBL14 WBL15
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS WBLB12 WBLB13 WBLB14 WBLB15
 + RBLA0 RBLA1 RBLA2 RBLA3 RBLA4 RBLA5 RBLA6 RBLA7 RBLA8 RBLA9 RBLA10 RBLA11 RBLA12 RBLA13 RBLA14 RBLA15
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 RBLB8 RBLB9 RBLB10 RBLB11 RBLB12 RBLB13 RBLB14 RBLB15 VPWR VSS array
 
@@ -159,8 +177,8 @@ CQB11 QB11 VSS 20f
 CISOL ISO VSS 38f
 .ends
 
-.subckt read_regfile CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15
-+ SLEEP RST_N READY VPWR VSS
+.subckt read_regfile CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WE D12 D13 D14 D15
++ QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15 SLEEP RST_N READY VPWR VSS
 
 * sequencer on VDD
 XSEQ CLK RST_N SLEEP SEG1_N SEG2_N ISO_SEQ READY VPWR VSS sequencer
@@ -169,8 +187,8 @@ XSEQ CLK RST_N SLEEP SEG1_N SEG2_N ISO_SEQ READY VPWR VSS sequencer
 XHDR SEG1_N SEG2_N ISO_SEQ ISO ISON VPWR VDDP VSS header
 
 * periphery and array
-XCORE CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15
-+ ISO ISON VPWR VDDP VSS read_core
+XCORE CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WE D12 D13 D14 D15
++ QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15 ISO ISON VPWR VDDP VSS read_core
 
 * isolation wire across the periphery
 CISO ISO VSS 100f

@@ -167,13 +167,18 @@ def build_read_plan():
     plan = Plan(far_only=True)
     plan.preset = [MASK] * 14 + [0, MASK]
     # The ready-edge read flips every output from its isolated 0, so its later RCLK is timed too.
+    # Each read edge also flips the write bitlines of bits 12 to 15, each in the direction that
+    # couples against the reads: up into a bitline that discharges, down into one that must stay
+    # high. WBL of a bit couples into its RBLB, and WBLB of an even bit into the RBLA of the odd
+    # bit beside it. Where both ports pull one bit both ways, the stronger coupling wins or the
+    # two bits of a pair take one side each. The bench has no write predecode, so no row is written.
     plan.cycles = [Cycle(sleep=1), Cycle(sleep=1),
-                   Cycle(ra=15, rb=15, check="read"),
-                   Cycle(ra=14, rb=15, check="read"),
-                   Cycle(ra=15, rb=14, check="read"),
-                   Cycle(ra=14, rb=14, check="read"),
-                   Cycle(ra=15, rb=15, check="read"),
-                   Cycle()]
+                   Cycle(ra=15, rb=15, we=1, d=0x0000, check="read"),
+                   Cycle(ra=14, rb=15, we=1, d=0xF000, check="read"),
+                   Cycle(ra=15, rb=14, we=1, d=0x0000, check="read"),
+                   Cycle(ra=14, rb=14, we=1, d=0x5000, check="read"),
+                   Cycle(ra=15, rb=15, we=1, d=0xA000, check="read"),
+                   Cycle(d=0xA000)]
     set_edges(plan)
     return plan
 
@@ -376,7 +381,9 @@ def main():
         plan = build_read_plan()
         print(f"writing benches/read_stim.spice and read_cases.csv: {len(plan.cycles)} edges")
         sources = {"sleep": [c.sleep for c in plan.cycles], "ra0": [c.ra & 1 for c in plan.cycles],
-                   "rb0": [c.rb & 1 for c in plan.cycles]}
+                   "rb0": [c.rb & 1 for c in plan.cycles], "we": [c.we for c in plan.cycles]}
+        for bit in READ_BITS:
+            sources[f"d{bit}"] = [(c.d >> bit) & 1 for c in plan.cycles]
         ties = {"ra": (lambda c: c.ra >> 1 if c.check else None, 7),
                 "rb": (lambda c: c.rb >> 1 if c.check else None, 7)}
         bench_stimulus(plan, "benches/read_stim.spice", sources, ties, read_cell, plan.drawn)

@@ -80,7 +80,7 @@ The whole-macro benches at each corner. Only the power at tt and the sleep curre
 
 The worst sleep current is at fs_hot, where the array leaks more than at ff_hot. doc/architecture.md splits it by where it flows. A clock that keeps running through sleep adds the sleepclk bench's figure, 1.74 to 2.56 uA over the five corners.
 
-Four items stand open in signoff/pending, which CI prints: the 32-by-32 file of the specification's later part, CI's budget of 150 CPU-minutes (below and doc/ci-cost.md), the crossing of passives against transistors, which `signoff` cannot give the extracted tile (a stand-in run by hand with the tile's capacitance scaled moved read access by -1% and +3%, doc/crossings.md), and the kick that a write's bitlines give the read bitlines through the extracted tile's coupling, which the read bench leaves out (the macro bench, which reads both ports while it writes in every cycle, reads every bit right at every corner).
+Three items stand open in signoff/pending, which CI prints: the 32-by-32 file of the specification's later part, CI's budget of 150 CPU-minutes (below and doc/ci-cost.md), and the crossing of passives against transistors, which `signoff` cannot give the extracted tile (a stand-in run by hand with the tile's capacitance scaled moved read access by -1% and +3%, doc/crossings.md).
 
 ## Tools
 

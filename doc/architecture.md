@@ -70,7 +70,7 @@ The model leaves out the write address registers and predecode, the leakage of t
 |---|---|---|
 | macro | whole macro, about 4,900 devices with the bench's input buffers. Starts asleep, wakes in two edges, a read and a write on the ready edge, checkerboard and inverse to every word with both ports reading words already written, two cycles with WE low on words whose data differ from the bitlines, ten cycles of seeded random traffic, read-back of the last two writes | errors, power_mw |
 | sleep | whole macro. Starts asleep with VDDP at 0 V and the sequencer, the header's gates and the ISO buffers at their reset values, checks that VDDP is below 0.1 V at the falling edge that starts the first wake, a read and a write on that ready edge, 50 us of sleep with CLK stopped high, a wake with a read and a write, 1 us of sleep with CLK stopped low, a wake with a read and a write, every word on both ports | ready_ns, wake_errors, retention_errors, sleep_ua, inrush_ma, cold_vddp_mv |
-| read | about 2,200 devices. CLK pin through a kit clock buffer, clock tree with its left-out loads as capacitance, address latches launched from kit flops, read predecode and row drivers, header and sequencer, the far tile row and far tile column of the array drawn, every read column. Cold wake, both ports on row 15 with every bit discharging, the keeper case on each port, reads that flip every output both ways | access_ns, wrong_bits, output_hold_ns |
+| read | about 2,400 devices with the bench's flops. CLK pin through a kit clock buffer, clock tree with its left-out loads as capacitance, address latches launched from kit flops, read predecode and row drivers, header and sequencer, the far tile row and far tile column of the array drawn, every read column, and the data registers, WE register and write drivers of bits 12 to 15. Cold wake, both ports on row 15 with every bit discharging, the keeper case on each port, reads that flip every output both ways, and at every read edge a flip of the write bitlines of bits 12 to 15 in the direction that couples against the reads (no row is written) | access_ns, wrong_bits, output_hold_ns |
 | write | about 900 devices. Write registers launched from kit flops, write predecode and row drivers, rows 14 and 15 with whole write columns on two bits, two rows written back to back with opposite data | write_ns, failed_writes, write_hold_ns |
 | column | one read column of 16 cells under mismatch, each stack and footer its own instance, the other 15 bits of the read row discharging through the same four footers, the keeper case, a read of a 1, a write of one cell against its pull-up | keeper_margin_mv, trip_ns, write_ns, bounce_mv, trip_mv |
 | sleepclk | sequencer, header and clock tree asleep with CLK running at 100 MHz | sleep_ua |
@@ -90,7 +90,7 @@ The whole-macro benches drive their inputs from kit buffers whose inputs change 
 | WE register cleared while ISO is high | WE register loads freely, write clock gated by ISO | a write on the ready edge was lost |
 | latches close on an early tap with delay on the inputs | CKLB straight from the pin, slow input inverters | the early tap closed 0.5 ns after the pin and the address raced through at tt |
 | SEG1 over 100 um | SEG1 840 um of high-Vt device | the ramp at ss_cold with 39 pF needed about 7 ohm in the header's sizing runs |
-| read bench of about 1,500 transistors, write bench of about 800 | about 2,200 and 900 | the read bench keeps every read column, because with stand-ins for 24 of them it drew less than half the VDDP current at a read edge and read 4 to 6% fast |
+| read bench of about 1,500 transistors, write bench of about 800 | about 2,400 and 900 | the read bench keeps every read column, because with stand-ins for 24 of them it drew less than half the VDDP current at a read edge and read 4 to 6% fast, and the write path of its four measured bits, whose write bitlines couple into the read bitlines |
 | rows share supply rails | each row of the tile has its own rails | mirroring the second row would flip its read stacks |
 | bit cell of 3.2 um by 3.0 um | 3.6 um by 4.7 um | the stacked device bands under the logic rules |
 | whole-macro benches launch inputs from kit flops | kit buffers timed to the clock, SLEEP from a kit flop | 600 fewer devices in the two longest benches |

@@ -169,7 +169,7 @@ The project holds itself to these rows as well:
 | read column write against its pull-up, mean plus 3 sigma | at most 1.5 ns | 0.160 ns | fs_hot | schematic |
 | tile: bitline discharge to the sense trip, 16-row column, 32 stacks on | at most 0.8 ns | 0.472 ns | fs_hot | extracted tile |
 
-Four items are open and stand in signoff/pending: the 32-by-32 file, CI's budget of 150 CPU-minutes (doc/ci-cost.md), the crossing of passives against transistors on the extracted tile, which `signoff` cannot give it (doc/crossings.md has a stand-in run by hand), and the kick that a write's bitlines give the read bitlines, which the read bench leaves out.
+Three items are open and stand in signoff/pending: the 32-by-32 file, CI's budget of 150 CPU-minutes (doc/ci-cost.md), and the crossing of passives against transistors on the extracted tile, which `signoff` cannot give it (doc/crossings.md has a stand-in run by hand).
 
 ## Waveforms
 
