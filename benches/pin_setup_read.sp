@@ -40,8 +40,8 @@ Xtie_hdr 0 0 vddb vddb tie_hdr_high hdr_low sky130_fd_sc_hd__conb_1
 Xhdr hdr_low hdr_low hdr_low iso ison vpwr vddp 0 header
 Ciso iso 0 100f
 
-* read path
-Xcore clk ra0 ra_high ra_high ra_high rb0 rb_high rb_high rb_high
+* read path, with WE and the data of the measured bits low
+Xcore clk ra0 ra_high ra_high ra_high rb0 rb_high rb_high rb_high tie_ra_low tie_ra_low tie_ra_low tie_ra_low tie_ra_low
 + qa12 qa13 qa14 qa15 qb12 qb13 qb14 qb15 iso ison vpwr vddp 0 read_core
 
 * 20 fF on every output
