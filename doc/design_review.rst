@@ -220,8 +220,9 @@ cases came out of that reading.
        (wake, retention, sleep current). The read and write benches run on reduced netlists of
        about 2,200 and 900 devices, the whole-macro benches launch their inputs from kit
        buffers (SLEEP from a kit flop) and use device bypass, and ``-j`` comes from the cores
-       and the memory at the whole-macro peak. The CI budget of 150 CPU-minutes is not met and
-       stands in signoff/pending, with three recorded attempts in doc/ci-cost.md.
+       and the memory at the whole-macro peak. The CI budget is not met (169 to 229
+       CPU-minutes and 37 to 42 minutes for the same work on this machine) and stands in
+       signoff/pending, with three recorded attempts in doc/ci-cost.md.
      - CI's wall time and CPU minutes in the README
    * - C3
      - The sequencer's five flops stayed clocked in sleep, about 12 uA at ff and 1.98 V from

@@ -14,11 +14,11 @@ vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130, with
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 16ca6c1 (2026-12-21, 8 cores, `signoff run -j 6`), where both configurations ended in SIGNOFF PASS. Every bench that holds a tile simulates it from its extraction, and every other block from its schematic. The datasheet (doc/datasheet.md) gives the macro's timing, power and pins as a user guide, with the run behind each figure.
+Every figure below comes from the clean-clone run of `.ci/run` on commit e89c8ee (2026-12-21, 8 cores, `signoff run -j 6`), where both configurations ended in SIGNOFF PASS. Every bench that holds a tile simulates it from its extraction, and every other block from its schematic. The datasheet (doc/datasheet.md) gives the macro's timing, power and pins as a user guide, with the run behind each figure.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| read access, CLK pin to valid data on both ports, 20 fF | at most 4.5 ns (stretch 3.5 ns) | 2.576 ns | ss_cold, -40 C | extracted tile | met, stretch met |
+| read access, CLK pin to valid data on both ports, 20 fF | at most 4.5 ns (stretch 3.5 ns) | 2.545 ns | ss_cold, -40 C | extracted tile | met, stretch met |
 | write complete from write wordline rise | at most 3 ns | 0.336 ns | ss_cold, -40 C | extracted tile | met |
 | power, two reads and one write of random data a cycle at 100 MHz | at most 2 mW | 1.064 mW | tt | extracted tile | met |
 | function, checkerboard and inverse to every word, both ports every cycle | 0 bit errors | 0 | every corner | extracted tile | met |
@@ -27,7 +27,7 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit 16ca6c1
 | retention, every word on both ports after sleep with CLK stopped | 0 bit errors | 0 | every corner | extracted tile | met |
 | sleep current, VDDP settled, at ff_hot | at most 10 uA (stretch 2 uA) | 1.726 uA | ff_hot | extracted tile | met, stretch met at ff_hot |
 | hold noise margin, mean minus 3 sigma of 30 samples | at least 300 mV | 598.95 mV | ss_cold | schematic | met |
-| model read access against the transistors | within 10% | 1.70% | ss_cold | model against extracted tile | met |
+| model read access against the transistors | within 10% | 2.92% | ss_cold | model against extracted tile | met |
 | sequencer cocotb bench | 0 failures | 0 | RTL | | met |
 | sequencer reset test in Icarus | 0 unknown outputs | 0 | RTL | | met |
 | routed sequencer setup slack, slow corner, 5% derate | at least 0 ns | 0.192 ns | ss_n40C_1v60 | routed | met |
@@ -48,11 +48,11 @@ The model at each corner, against the read bench's transistors at the corner's o
 
 | corner | clock (ns) | wordline (ns) | bitline (ns) | output (ns) | model read (ns) | transistors (ns) | error |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.683 | 0.254 | 0.267 | 0.406 | 1.610 | 1.609 | 0.06% |
-| ss_cold, 1.62 V, -40 C | 1.094 | 0.428 | 0.365 | 0.732 | 2.620 | 2.576 | 1.70% |
-| ff_hot, 1.98 V, 100 C | 0.544 | 0.188 | 0.224 | 0.277 | 1.232 | 1.237 | 0.41% |
-| sf_hot, 1.62 V, 100 C | 0.822 | 0.312 | 0.325 | 0.473 | 1.932 | 1.955 | 1.17% |
-| fs_hot, 1.62 V, 100 C | 0.870 | 0.331 | 0.391 | 0.501 | 2.092 | 2.105 | 0.64% |
+| tt, 1.8 V, 27 C | 0.683 | 0.254 | 0.267 | 0.406 | 1.610 | 1.620 | 0.61% |
+| ss_cold, 1.62 V, -40 C | 1.094 | 0.428 | 0.365 | 0.732 | 2.620 | 2.545 | 2.92% |
+| ff_hot, 1.98 V, 100 C | 0.544 | 0.188 | 0.224 | 0.277 | 1.232 | 1.221 | 0.89% |
+| sf_hot, 1.62 V, 100 C | 0.822 | 0.312 | 0.325 | 0.473 | 1.932 | 1.914 | 0.95% |
+| fs_hot, 1.62 V, 100 C | 0.870 | 0.331 | 0.391 | 0.501 | 2.092 | 2.083 | 0.41% |
 
 At tt the model gives 4.90 pJ a read of both ports, 1.95 pJ a write, 2.95 pJ an idle cycle and 112.6 pJ a wake, and at ff_hot 6.11, 2.47, 3.82 and 141.3 pJ. Sleeping saves energy once the macro would idle for more than 382 ns at tt and 374 ns at ff_hot. `make model-sweep` gives the sleep current over the whole supply and temperature range and the power study (doc/model-sweep.md), and `make pin-timing` the set-up and hold at the pins (doc/pin-timing.md), both run outside CI.
 
@@ -60,11 +60,13 @@ Read access and output hold, in ns, at -40 C and 100 C. The output hold is the t
 
 | corner | access -40 C | access 100 C | output hold -40 C | output hold 100 C |
 |---|---|---|---|---|
-| tt, 1.8 V | 1.580 | 1.643 | 0.527 | 0.522 |
-| ss_cold, 1.62 V | 2.576 | 2.480 | 0.824 | 0.752 |
-| ff_hot, 1.98 V | 1.134 | 1.237 | 0.385 | 0.399 |
-| sf_hot, 1.62 V | 2.125 | 1.955 | 0.702 | 0.618 |
-| fs_hot, 1.62 V | 2.060 | 2.105 | 0.665 | 0.643 |
+| tt, 1.8 V | 1.587 | 1.640 | 0.526 | 0.524 |
+| ss_cold, 1.62 V | 2.545 | 2.471 | 0.828 | 0.748 |
+| ff_hot, 1.98 V | 1.125 | 1.221 | 0.386 | 0.399 |
+| sf_hot, 1.62 V | 2.117 | 1.914 | 0.699 | 0.616 |
+| fs_hot, 1.62 V | 2.010 | 2.083 | 0.665 | 0.642 |
+
+At every corner the read bench also flips the write bitlines of its measured bits at every read edge, against the reads, and no bit reads wrong. Against the run of commit 16ca6c1, which held them still, access moved by -2.4% to +0.4%.
 
 At every corner the read launched on the ready edge sets the access figure, because RCLK waits for ISO to fall.
 
@@ -100,30 +102,30 @@ make check
 | target | what it does | record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
-| `make model-sweep` | sleep current from the model over 1.62 to 1.98 V and -40 to 100 C at each process corner, with the transistor points, the footers in figures and the cycle-level power study (about 6 minutes on 8 cores) | doc/model-sweep.md, run on a clean clone of commit 16ca6c1 |
+| `make model-sweep` | sleep current from the model over 1.62 to 1.98 V and -40 to 100 C at each process corner, with the transistor points, the footers in figures and the cycle-level power study (about 6 minutes on 8 cores) | doc/model-sweep.md, run on the clean clone of commit e89c8ee after its CI |
 | `make pin-timing` | set-up and hold of each input group at the pins, by bisection (about 28 CPU-minutes) | doc/pin-timing.md, runs on commit 16ca6c1 with the target's own files added |
-| `make datasheet` | the datasheet's plots from the last CI run's output, or from runs of its own where there is none | doc/read.png, doc/wake.png, doc/sleep_current.png, doc/tile.png, made on the clean clone of commit 16ca6c1 from its CI run |
+| `make datasheet` | the datasheet's plots from the last CI run's output, or from runs of its own where there is none | doc/read.png, doc/wake.png, doc/sleep_current.png, doc/tile.png, made on the clean clone of commit e89c8ee from its CI run |
 
 ## Cost of the benches
 
-The clean-clone run of `.ci/run` on commit 16ca6c1 took 37 minutes 1 s of wall time on 8 cores with `signoff run -j 6`, and 169 CPU-minutes of user time in all (`/usr/bin/time` around `.ci/run`). Other simulations shared the machine for the first half of that run. That is within the 40-minute budget on 8 cores and over the 150 CPU-minutes of the budget, which stands in signoff/pending after three recorded attempts (doc/ci-cost.md). CPU time on this machine varies by about a fifth between runs: in the next clean-clone run, of commit 3a6ee8e, the five macro runs took 89.8 CPU-minutes for the same iterations. `.ci/run` sizes `-j` from the cores and from the whole-macro runs' peak, 3.4 GB each with 2.5 GB kept for the rest, and the configuration lists the macro bench first, the sleep bench after the short benches and the model bench last. On 2 cores the same work would take about 85 to 100 minutes.
+The clean-clone run of `.ci/run` on commit e89c8ee took 41 minutes 44 s of wall time on 8 cores with `signoff run -j 6`, and 229 CPU-minutes of user time in all (`/usr/bin/time` around `.ci/run`), nothing else running. Both are over the budget of 40 minutes on 8 cores and 150 CPU-minutes, which stands in signoff/pending after three recorded attempts (doc/ci-cost.md). CPU time on this machine varies widely between runs of the same work: the run of commit 16ca6c1, whose whole-macro benches took exactly the same iterations, took 37 minutes 1 s and 169 CPU-minutes, and there the five macro runs took 74.7 CPU-minutes against 97.0 here. `.ci/run` sizes `-j` from the cores and from the whole-macro runs' peak, 3.4 GB each with 2.5 GB kept for the rest, and the configuration lists the macro bench first, the sleep bench after the short benches and the model bench last. On 2 cores the same work would take about 85 to 120 minutes.
 
-Each figure below is the run time that ngspice reported for its own process (one thread) in the run of commit 16ca6c1, where five or six runs shared the machine at once, and the largest program size that a run of the bench reported. The write, column, sleepclk, hnm and tile_read decks print no program size, and their peaks are those of the rehearsal of commit ed63ba1.
+Each figure below is the run time that ngspice reported for its own process (one thread) in the run of commit e89c8ee, where five or six runs shared the machine at once, and the largest program size that a run of the bench reported. The write, column, sleepclk, hnm and tile_read decks print no program size, and their peaks are those of the rehearsal of commit ed63ba1.
 
 | bench | devices | runs in CI | time a run | CPU minutes in all | peak memory |
 |---|---|---|---|---|---|
-| macro | about 5,100 | 5 corners | 15.0 min | 74.7 | 3.5 GB |
-| sleep | about 5,100 | 5 corners | 10.3 min | 51.4 | 3.5 GB |
-| read | 2,157 | 5 corners x 2 temperatures | 73 s | 12.2 | 1.5 GB |
-| model | block decks, then the read bench's deck | 5 corners | 93 s | 7.7 | 1.5 GB |
-| column | about 420 | 30 samples at fs_hot, ss_cold and sf_hot, and 60 more for the planted fault | 4.4 s | 6.6 and 4.4 | 0.3 GB |
-| write | 913 | 5 corners x 2 temperatures | 23 s | 3.9 | 0.65 GB |
-| sleepclk | about 330 | 5 corners | 31 s | 2.6 | 0.23 GB |
-| hnm | 10 | 30 samples at ss_cold | 0.5 s | 0.3 | 35 MB |
-| tile_read (signoff/tile.toml) | 11 extracted tiles and a column's periphery | 5 corners, and 5 more for the planted fault | 16 s | 1.3 and 1.2 | 0.8 GB |
+| macro | about 5,100 | 5 corners | 19.4 min | 97.0 | 3.5 GB |
+| sleep | about 5,100 | 5 corners | 15.0 min | 74.8 | 3.5 GB |
+| read | about 2,400 | 5 corners x 2 temperatures | 91 s | 15.2 | 1.7 GB |
+| model | block decks, then the read bench's deck | 5 corners | 149 s | 12.4 | 1.7 GB |
+| column | about 420 | 30 samples at fs_hot, ss_cold and sf_hot, and 60 more for the planted fault | 7 s | 10.4 and 6.4 | 0.3 GB |
+| write | 913 | 5 corners x 2 temperatures | 29 s | 4.8 | 0.65 GB |
+| sleepclk | about 330 | 5 corners | 55 s | 4.6 | 0.23 GB |
+| hnm | 10 | 30 samples at ss_cold | 0.8 s | 0.4 | 35 MB |
+| tile_read (signoff/tile.toml) | 11 extracted tiles and a column's periphery | 5 corners, and 5 more for the planted fault | 17 s | 1.5 and 1.4 | 0.8 GB |
 | sequencer, sequencer_flow | 18 kit cells | once | 3 s and about 3 min | 4 | 0.6 GB |
 
-The whole-macro benches spend their time evaluating devices, about 5 Newton iterations a time point and 80 to 90 time points a cycle, which is about 17 s of CPU a simulated cycle. The macro bench runs 49 cycles and the sleep bench 26 cycles and 51 us of sleep. Set-up takes under a minute for each.
+The whole-macro benches spend their time evaluating devices, about 5 Newton iterations a time point and 80 to 90 time points a cycle, which is 17 to 23 s of CPU a simulated cycle. The macro bench runs 49 cycles and the sleep bench 26 cycles and 51 us of sleep. Set-up takes under a minute for each.
 
 ## Drawn tile
 

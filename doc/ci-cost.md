@@ -38,7 +38,7 @@ The clean-clone CI of commit 3a6ee8e, which had the damped rule, took 74,415 ite
 
 The same damping does nothing for the macro bench (table above).
 
-The clean-clone CI of commit 16ca6c1, with the model bench, the narrow-footer fault and the column rows at both mixed corners, took 37 minutes 1 s on 8 cores with `signoff run -j 6` (other simulations shared the machine for its first half) and 169 CPU-minutes of user time, of which ngspice's own runs were 166 minutes: macro 74.7, sleep 51.4, read 12.2, model 7.7, column 6.6 and 4.4 more for its planted fault, write 3.9, sleepclk 2.6, tile_read 1.3 and 1.2 for its planted fault, hnm 0.3. CPU time is itself uncertain by about a fifth on this machine. The CI run of commit 3a6ee8e took 198 CPU-minutes of user time and 35 minutes 54 s, and its five macro runs, with the same 128,313 iterations as those of commit 16ca6c1, took 89.8 minutes against 74.7. The budget is therefore missed by 10 to 30% depending on the run, with commit 16ca6c1's benches, which the project keeps.
+The clean-clone CI of commit 16ca6c1, with the model bench, the narrow-footer fault and the column rows at both mixed corners, took 37 minutes 1 s on 8 cores with `signoff run -j 6` (other simulations shared the machine for its first half) and 169 CPU-minutes of user time, of which ngspice's own runs were 166 minutes: macro 74.7, sleep 51.4, read 12.2, model 7.7, column 6.6 and 4.4 more for its planted fault, write 3.9, sleepclk 2.6, tile_read 1.3 and 1.2 for its planted fault, hnm 0.3. CPU time is itself uncertain by about a fifth on this machine. The CI run of commit 3a6ee8e took 198 CPU-minutes of user time and 35 minutes 54 s, and its five macro runs, with the same 128,313 iterations as those of commit 16ca6c1, took 89.8 minutes against 74.7. The clean-clone CI of commit e89c8ee, whose read bench also holds the write path of its measured bits and is otherwise that of commit 16ca6c1, ran with nothing else on the machine and took 41 minutes 44 s and 229 CPU-minutes of user time, of which ngspice's own runs were 229 minutes: macro 97.0 and sleep 74.8 with exactly the iterations of commit 16ca6c1 (128,313 and 92,663), read 15.2, model 12.4, column 10.4 and 6.4 more for its planted fault, write 4.8, sleepclk 4.6, tile_read 1.5 and 1.4 for its planted fault, hnm 0.4. The budget of 150 CPU-minutes is therefore missed by 13 to 53% depending on the run, and that run also missed the 40 minutes.
 
 ## What would reach the budget
 

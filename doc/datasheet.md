@@ -2,7 +2,7 @@
 
 vilgate regfile is a 16-word by 16-bit register file hard macro for SKY130 with two read ports (A and B) and one write port. It is made for the integer pipeline of a duty-cycled RISC-V processor at 100 MHz. The storage cell is a 10T cell with two single-ended read stacks, and the read stacks of a row end on a footer that is on only while a port reads that row. Between bursts you can put the periphery to sleep behind its two-segment header. The array stays on VDD and keeps every word, and the macro accepts accesses again on the second clock edge after you release SLEEP.
 
-Every transistor figure on this page comes from the clean-clone CI run of commit 16ca6c1 (`.ci/run`, 2026-12-21, both configurations SIGNOFF PASS), and so does every model figure, unless another run is named. Figures marked "model" come from the behavioural model (regfile/model.py and regfile/sleep_model.py), whose parameters come from block simulations at the same corner. "Extracted tile" means a transistor bench in which every tile is simulated from its layout extraction and every other block from its schematic, and "schematic" means a transistor bench with no drawn block. The periphery is not drawn yet.
+Every transistor figure on this page comes from the clean-clone CI run of commit e89c8ee (`.ci/run`, 2026-12-21, both configurations SIGNOFF PASS), and so does every model figure, unless another run is named. Figures marked "model" come from the behavioural model (regfile/model.py and regfile/sleep_model.py), whose parameters come from block simulations at the same corner. "Extracted tile" means a transistor bench in which every tile is simulated from its layout extraction and every other block from its schematic, and "schematic" means a transistor bench with no drawn block. The periphery is not drawn yet.
 
 ## Block diagram
 
@@ -55,15 +55,15 @@ All times are at the CLK pin's 50% crossing, at 100 MHz.
 
 | parameter | value | corner | source and run |
 |---|---|---|---|
-| read access, CLK rise to valid data on both ports, 20 fF | at most 2.576 ns | ss_cold, -40 C | extracted tile, read bench |
-| output hold, CLK rise to the first output moving by 10% of the supply | at least 0.385 ns | ff_hot, -40 C | extracted tile, read bench |
+| read access, CLK rise to valid data on both ports, 20 fF | at most 2.545 ns | ss_cold, -40 C | extracted tile, read bench |
+| output hold, CLK rise to the first output moving by 10% of the supply | at least 0.386 ns | ff_hot, -40 C | extracted tile, read bench |
 | write complete from the write wordline's rise | at most 0.336 ns | ss_cold, -40 C | extracted tile, write bench |
 | previous write wordline falling to the next data on the bitlines | at least 0.254 ns | ff_hot, -40 C | extracted tile, write bench |
 | CLK high and low times | at least 4.5 ns each (45% to 55% duty cycle) | every corner | the macro bench runs a 4.5 ns high phase and the sleep bench a 4.5 ns low phase |
 | wake, SLEEP falling to READY, VDDP from 0 V | at most 10.16 ns | ss_cold | extracted tile, sleep bench |
 | segment 1 ramp, falling edge to VDDP at 95% | 2.39 ns to 4.01 ns (at most 4.5 ns) | ff_hot to ss_cold | model, doc/model-sweep.md |
 
-Set-up and hold at the pins, between 50% crossings, from `make pin-timing` (doc/pin-timing.md, runs on commit 16ca6c1). Set-up is the worst of ss_cold, sf_hot and tt, and hold the worst of ff_hot at both temperature ends and tt. A negative hold time means that the input may change that long before the edge.
+Set-up and hold at the pins, between 50% crossings, from `make pin-timing` (doc/pin-timing.md, runs on commit 16ca6c1, whose read core did not yet hold the write path of its measured bits). Set-up is the worst of ss_cold, sf_hot and tt, and hold the worst of ff_hot at both temperature ends and tt. A negative hold time means that the input may change that long before the edge.
 
 | input | set-up | corner | hold | corner |
 |---|---|---|---|---|
@@ -78,11 +78,13 @@ Read access and output hold at each corner, in ns (extracted tile, read bench):
 
 | corner | access, -40 C | access, 100 C | output hold, -40 C | output hold, 100 C |
 |---|---|---|---|---|
-| tt, 1.8 V | 1.580 | 1.643 | 0.527 | 0.522 |
-| ss_cold, 1.62 V | 2.576 | 2.480 | 0.824 | 0.752 |
-| ff_hot, 1.98 V | 1.134 | 1.237 | 0.385 | 0.399 |
-| sf_hot, 1.62 V | 2.125 | 1.955 | 0.702 | 0.618 |
-| fs_hot, 1.62 V | 2.060 | 2.105 | 0.665 | 0.643 |
+| tt, 1.8 V | 1.587 | 1.640 | 0.526 | 0.524 |
+| ss_cold, 1.62 V | 2.545 | 2.471 | 0.828 | 0.748 |
+| ff_hot, 1.98 V | 1.125 | 1.221 | 0.386 | 0.399 |
+| sf_hot, 1.62 V | 2.117 | 1.914 | 0.699 | 0.616 |
+| fs_hot, 1.62 V | 2.010 | 2.083 | 0.665 | 0.642 |
+
+The read bench flips the write bitlines of its measured bits at every read edge, in the direction that couples against the reads, because a write's bitlines move while the same cycle's reads evaluate.
 
 The read launched on the ready edge sets the access figure at every corner, because the read clock waits for ISO to fall.
 
@@ -116,7 +118,7 @@ At the cold corners the transistor figure is mostly ngspice's gmin of 1e-12 S ac
 
 The limit of 10 uA and the stretch goal of 2 uA are specified at ff_hot, 1.98 V and 100 C. fs_hot draws more, because the array leaks more there, and so the stretch goal holds at its own corner only. The array carries about 97% of the sleep current. A clock that keeps running through sleep adds the sequencer's and the clock tree's share, 1.74 uA to 2.56 uA over the five corners (sleepclk bench, schematic).
 
-The plot gives the model's sleep current at 1.98 V against temperature for each process corner, with the whole macro's figures at 100 C (`make model-sweep` on a clean clone of commit 16ca6c1).
+The plot gives the model's sleep current at 1.98 V against temperature for each process corner, with the whole macro's figures at 100 C (`make model-sweep` on the clean clone of commit e89c8ee).
 
 ![Sleep current against temperature](sleep_current.png)
 
@@ -132,12 +134,12 @@ The drawn tile of 2 rows by 4 bits with its two row footers measures 17.2 um by 
 
 ## Every row of the specification
 
-Every figure in this table comes from the clean-clone CI run of commit 16ca6c1 (`.ci/run`, 2026-12-21), whose two configurations ended in SIGNOFF PASS, except where the run is named. "Worst" is the worst over the corners and temperatures that the row runs at.
+Every figure in this table comes from the clean-clone CI run of commit e89c8ee (`.ci/run`, 2026-12-21), whose two configurations ended in SIGNOFF PASS, except where the run is named. "Worst" is the worst over the corners and temperatures that the row runs at.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| read access, CLK pin to valid data on both ports, 20 fF, far tile extracted | at most 4.5 ns | 2.576 ns | ss_cold, -40 C | extracted tile |
-| read access, stretch | at most 3.5 ns | 2.576 ns, met | ss_cold, -40 C | extracted tile |
+| read access, CLK pin to valid data on both ports, 20 fF, far tile extracted | at most 4.5 ns | 2.545 ns | ss_cold, -40 C | extracted tile |
+| read access, stretch | at most 3.5 ns | 2.545 ns, met | ss_cold, -40 C | extracted tile |
 | write complete from wordline rise | at most 3 ns | 0.336 ns | ss_cold, -40 C | extracted tile |
 | power, two reads and one write of random data a cycle, 100 MHz | at most 2 mW | 1.064 mW | tt | extracted tile |
 | function at typical, checkerboard and inverse, both ports every cycle | 0 bit errors | 0 | tt | extracted tile |
@@ -148,7 +150,7 @@ Every figure in this table comes from the clean-clone CI run of commit 16ca6c1 (
 | whole-macro sleep current, 1.98 V, fast, 100 C | at most 10 uA | 1.726 uA | ff_hot | extracted tile |
 | sleep current, stretch | at most 2 uA | 1.726 uA, met | ff_hot | extracted tile |
 | hold noise margin, mean minus 3 sigma of 30 samples | at least 300 mV | 598.95 mV | ss_cold | schematic |
-| model read access against the transistors | within 10% | 1.70% | ss_cold | model against extracted tile |
+| model read access against the transistors | within 10% | 2.92% | ss_cold | model against extracted tile |
 | sequencer cocotb bench | 0 failures | 0 | RTL | RTL |
 | sequencer reset test in Icarus | 0 unknown outputs | 0 | RTL | RTL |
 | routed sequencer setup slack, 5% derate | at least 0 ns | 0.192 ns | slow Liberty corner | routed |
@@ -156,7 +158,7 @@ Every figure in this table comes from the clean-clone CI run of commit 16ca6c1 (
 | routed sequencer violations | 0 | 0 | | routed |
 | 32-word by 32-bit file with four read ports | announced | not built | | |
 
-The model's read error at each corner is 0.06% (tt), 1.70% (ss_cold), 0.41% (ff_hot), 1.17% (sf_hot) and 0.64% (fs_hot).
+The model's read error at each corner is 0.61% (tt), 2.92% (ss_cold), 0.89% (ff_hot), 0.95% (sf_hot) and 0.41% (fs_hot).
 
 The project holds itself to these rows as well:
 
