@@ -119,6 +119,7 @@ Cready ready 0 20f
 .ic v(xdut.seg1_n)={vdd} v(xdut.seg2_n)={vdd} v(xdut.iso_seq)={vdd} v(ready)=0
 .ic v(xdut.xhdr.g1b)=0 v(xdut.xhdr.g1)={vdd} v(xdut.xhdr.g2b)=0 v(xdut.xhdr.g2)={vdd}
 .ic v(xdut.xhdr.isob)=0 v(xdut.iso)={vdd} v(xdut.ison)=0
+.ic v(xdut.seg1_on)=0 v(xdut.seg1_off)={vdd}
 
 .ic v(xdut.xcore.xreg.xfwe.s)=0.3 v(xdut.xcore.xreg.xfwe.sb)=0
 .ic v(xdut.xcore.xreg.xfwe.m)=0 v(xdut.xcore.xreg.xfwe.m2)=0.3

@@ -43,3 +43,4 @@ Xdut clk wa0 wa_high wa_high wa_high we d_high d_high d14 d15 seg_n seg_n iso_in
 * only at the first clock edge, so they start at the values that their inputs give them.
 .ic v(xdut.xhdr.g1b)={vdd} v(xdut.xhdr.g1)=0 v(xdut.xhdr.g2b)={vdd} v(xdut.xhdr.g2)=0
 .ic v(iso_in)={vdd} v(xdut.xhdr.isob)=0 v(xdut.iso)={vdd} v(xdut.ison)=0
+.ic v(xdut.seg1_on)={vdd} v(xdut.seg1_off)=0

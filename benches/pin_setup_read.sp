@@ -37,12 +37,14 @@ Xtie_rb 0 0 vddb vddb rb_high tie_rb_low sky130_fd_sc_hd__conb_1
 * header on and isolation off, as after a wake
 * The sequencer is left out, and its clock pins are in Cseqclk.
 Xtie_hdr 0 0 vddb vddb tie_hdr_high hdr_low sky130_fd_sc_hd__conb_1
-Xhdr hdr_low hdr_low hdr_low iso ison vpwr vddp 0 header
+Xhdr hdr_low hdr_low hdr_low iso ison seg1_on seg1_off vpwr vddp 0 header
 Ciso iso 0 100f
+Cseg1_on seg1_on 0 20f
+Cseg1_off seg1_off 0 20f
 
 * read path, with WE and the data of the measured bits low
 Xcore clk ra0 ra_high ra_high ra_high rb0 rb_high rb_high rb_high tie_ra_low tie_ra_low tie_ra_low tie_ra_low tie_ra_low
-+ qa12 qa13 qa14 qa15 qb12 qb13 qb14 qb15 iso ison vpwr vddp 0 read_core
++ qa12 qa13 qa14 qa15 qb12 qb13 qb14 qb15 iso ison seg1_on seg1_off vpwr vddp 0 read_core
 
 * 20 fF on every output
 Cqa12 qa12 0 20f
@@ -63,6 +65,7 @@ Cqb15 qb15 0 20f
 .ic v(vpwr)={vdd} v(vddp)={vdd}
 .ic v(xhdr.g1b)={vdd} v(xhdr.g1)=0 v(xhdr.g2b)={vdd} v(xhdr.g2)=0
 .ic v(xhdr.isob)={vdd} v(iso)=0 v(ison)={vdd}
+.ic v(seg1_on)={vdd} v(seg1_off)=0
 
 * array contents
 * Rows 0 to 13 hold ones, so every stack of an unread row leaks as in the keeper case. Rows 14

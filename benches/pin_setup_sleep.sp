@@ -41,12 +41,14 @@ Xrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_1
 * sequencer, header and clock tree as wired in the macro
 * The clock tree is the rest of the macro's load on the CLK pin.
 Xseq clk rst_n sleep seg1_n seg2_n iso_seq ready vpwr 0 sequencer
-Xhdr seg1_n seg2_n iso_seq iso ison vpwr vddp 0 header
-Xclock clk ison ckl cklb rclk wclk oclk oclkb pch_n vddp 0 clock
+Xhdr seg1_n seg2_n iso_seq iso ison seg1_on seg1_off vpwr vddp 0 header
+Xclock clk seg1_on ison ckl cklb rclk wclk oclk oclkb pch_n vddp 0 clock
 
 * isolation wire and READY load
 Ciso iso 0 100f
 Cready ready 0 20f
+Cseg1_on seg1_on 0 20f
+Cseg1_off seg1_off 0 20f
 
 .option klu
 
@@ -57,6 +59,7 @@ Cready ready 0 20f
 .ic v(seg1_n)={vdd} v(seg2_n)={vdd} v(iso_seq)={vdd} v(ready)=0
 .ic v(xhdr.g1b)=0 v(xhdr.g1)={vdd} v(xhdr.g2b)=0 v(xhdr.g2)={vdd}
 .ic v(xhdr.isob)=0 v(iso)={vdd} v(ison)=0
+.ic v(seg1_on)=0 v(seg1_off)={vdd}
 
 .tran 0.02n 117.5n 0 0.2n uic
 

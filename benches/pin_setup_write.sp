@@ -68,11 +68,13 @@ Xtie_wa 0 0 vddb vddb wa_high tie_wa_low sky130_fd_sc_hd__conb_1
 Xtie_seg 0 0 vddb vddb tie_seg_high seg_n sky130_fd_sc_hd__conb_1
 Viso_d iso_d 0 PWL(0 {vdd} 5.25n {vdd} 5.35n 0)
 Xb_iso iso_d 0 0 vddb vddb iso_in sky130_fd_sc_hd__buf_1
-Xhdr seg_n seg_n iso_in iso ison vpwr vddp 0 header
+Xhdr seg_n seg_n iso_in iso ison seg1_on seg1_off vpwr vddp 0 header
 Ciso iso 0 100f
+Cseg1_on seg1_on 0 20f
+Cseg1_off seg1_off 0 20f
 
 * write path
-Xcore clk wa0 wa_high wa_high wa_high we d12 d13 d14 d15 iso ison vpwr vddp 0 write_core
+Xcore clk wa0 wa_high wa_high wa_high we d12 d13 d14 d15 iso ison seg1_on seg1_off vpwr vddp 0 write_core
 
 .option klu
 
@@ -82,6 +84,7 @@ Xcore clk wa0 wa_high wa_high wa_high we d12 d13 d14 d15 iso ison vpwr vddp 0 wr
 .ic v(vpwr)={vdd} v(vddp)={vdd}
 .ic v(xhdr.g1b)={vdd} v(xhdr.g1)=0 v(xhdr.g2b)={vdd} v(xhdr.g2)=0
 .ic v(iso_in)={vdd} v(xhdr.isob)=0 v(iso)={vdd} v(ison)=0
+.ic v(seg1_on)={vdd} v(seg1_off)=0
 
 * array contents
 * Bits 12 to 15 of row 14 hold 1, 0, 1, 0 and those of row 15 hold 0, 1, 1, 0. The cells

@@ -23,12 +23,15 @@ Xrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_1
 
 * sequencer, header and clock tree as wired in the macro
 Xseq clk rst_n sleep seg1_n seg2_n iso_seq ready vpwr 0 sequencer
-Xhdr seg1_n seg2_n iso_seq iso ison vpwr vddp 0 header
-Xclock clk ison ckl cklb rclk wclk oclk oclkb pch_n vddp 0 clock
+Xhdr seg1_n seg2_n iso_seq iso ison seg1_on seg1_off vpwr vddp 0 header
+Xclock clk seg1_on ison ckl cklb rclk wclk oclk oclkb pch_n vddp 0 clock
 
 * isolation wire and READY load
 Ciso iso 0 100f
 Cready ready 0 20f
+* segment 1's state, to the clock block and along the decoder
+Cseg1_on seg1_on 0 20f
+Cseg1_off seg1_off 0 20f
 
 * sleep state
 * VDDP starts at 0 V, where the header's off-current is at its largest. Every gate of the
@@ -39,6 +42,7 @@ Cready ready 0 20f
 .ic v(xseq.seg1_fall)=0 v(xseq.seg1_rise)=0
 .ic v(xhdr.g1b)=0 v(xhdr.g1)={vdd} v(xhdr.g2b)=0 v(xhdr.g2)={vdd}
 .ic v(xhdr.isob)=0 v(iso)={vdd} v(ison)=0
+.ic v(seg1_on)=0 v(seg1_off)={vdd}
 
 * Gear integration, which the macro bench needs against trapezoidal ringing of the supply current
 .option method=gear

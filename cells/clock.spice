@@ -1,5 +1,5 @@
 * clock tree
-.subckt clock CLK ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS
+.subckt clock CLK SEG1_ON ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS
 
 * first stage at the pin
 XI0 CLK CLKB0 VDDP VSS inv_3
@@ -12,9 +12,9 @@ XI0 CLK CLKB0 VDDP VSS inv_3
 XCKLB CLK CKLB VDDP VSS inv_8
 XCKL CLKB0 CKL VDDP VSS inv_8
 
-* read wordline clock, high phase, held off by ISO
+* read wordline clock, high phase, held off while segment 1 is off
 * 32 row gates and 60 um of wire, about 120 fF
-XRN CLK ISON RCLK_N VDDP VSS nand2_2
+XRN CLK SEG1_ON RCLK_N VDDP VSS nand2_2
 XRD RCLK_N RCLK VDDP VSS inv_8
 
 * write wordline clock, low phase, held off by ISO

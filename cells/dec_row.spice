@@ -1,5 +1,5 @@
 * one row's drivers
-.subckt dec_row PLA PHA PLB PHB PLW PHW RCLK WCLK ISO RWLA RWLB FEN WWL VDDP VSS
+.subckt dec_row PLA PHA PLB PHB PLW PHW RCLK WCLK ISO SEG1_OFF RWLA RWLB FEN WWL VDDP VSS
 * clocked row selects, active low
 XSA PLA PHA RCLK SELA_N VDDP VSS nand3_2
 XSB PLB PHB RCLK SELB_N VDDP VSS nand3_2
@@ -17,9 +17,10 @@ XDW SELW_N WWL VDDP VSS inv_4
 XFEN SELA_N SELB_N FEN VDDP VSS nand2_2
 
 * holders on VDD, so the lines stay low while VDDP is down
-XHRWLA RWLA ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHRWLB RWLB ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHFEN FEN ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The read lines are released with segment 1, the write line with ISO.
+XHRWLA RWLA SEG1_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHRWLB RWLB SEG1_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHFEN FEN SEG1_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHWWL WWL ISO VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * local wire

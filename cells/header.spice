@@ -1,5 +1,5 @@
 * power header
-.subckt header SEG1_N SEG2_N ISO_IN ISO ISON VPWR VDDP VSS
+.subckt header SEG1_N SEG2_N ISO_IN ISO ISON SEG1_ON SEG1_OFF VPWR VDDP VSS
 
 * Junction geometry counts 0.29 um of unshared diffusion on each side of every finger.
 * Both segments are pfet_01v8_hvt at L 0.15 to hold the sleep current down. At ff_hot it leaks
@@ -37,13 +37,24 @@ XSEG2 VDDP G2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=7 L=0.15 m=80 ad=2.03 as=2
 * predriver into the ISO stage
 XI1N ISOB ISO_IN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XI1P ISOB ISO_IN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* ISO carries about 245 fF, the 100 fF wire and the gates of 96 holders and 32 output NORs.
+* ISO carries about 230 fF, the 100 fF wire and the gates of 48 holders and 32 output NORs.
 * Its edges take 0.20 ns rising and 0.25 ns falling at tt (10% to 90%, sleep bench).
 XI2N ISO ISOB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XI2P ISO ISOB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=7 L=0.15 m=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* ISON edges into 30 fF stay under 0.22 ns
+* ISON drives only the write clock NAND, and its edges into 30 fF stay under 0.22 ns
 XI3N ISON ISO_IN VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XI3P ISON ISO_IN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* segment 1's state for the read side
+* The read wordline clock opens and the read-side holders let go as soon as segment 1 is on,
+* half a cycle before ISO falls, so the ready edge reads as fast as a running edge.
+* SEG1_ON drives the read clock NAND and 100 um of wire, about 25 fF.
+XS1N SEG1_ON SEG1_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XS1P SEG1_ON SEG1_N VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SEG1_OFF drives the 48 RWLA, RWLB and FEN holders and the decoder's wire, about 55 fF. It has
+* half a cycle to move either way, so it is sized for sleep leakage rather than speed.
+XS2N SEG1_OFF SEG1_ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XS2P SEG1_OFF SEG1_ON VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VDDP decoupling
 * 160 x 5 x 4 um gives 26 pF at full VDDP, for a droop of 61 mV at ss_cold on a 4.5 pC edge.

@@ -3,11 +3,11 @@
 .subckt core CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WA0 WA1 WA2 WA3 WE D0 D1 D2
 + D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 QA0 QA1 QA2
 + QA3 QA4 QA5 QA6 QA7 QA8 QA9 QA10 QA11 QA12 QA13 QA14 QA15 QB0 QB1 QB2
-+ QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 ISO ISON VPWR
++ QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 ISO ISON SEG1_ON SEG1_OFF VPWR
 + VDDP VSS
 
 * clocks
-XCLK CLK ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS clock
+XCLK CLK SEG1_ON ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS clock
 
 * input registers
 XREG RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WA0 WA1 WA2 WA3 WE D0 D1 D2
@@ -20,7 +20,7 @@ XREG RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WA0 WA1 WA2 WA3 WE D0 D1 D2
 
 * decoder
 XDEC LA0 LA0B LA1 LA1B LA2 LA2B LA3 LA3B LB0 LB0B LB1 LB1B LB2 LB2B LB3 LB3B
-+ WR0 WR0B WR1 WR1B WR2 WR2B WR3 WR3B WER RCLK WCLK ISO RWLA0 RWLA1 RWLA2 RWLA3
++ WR0 WR0B WR1 WR1B WR2 WR2B WR3 WR3B WER RCLK WCLK ISO SEG1_OFF RWLA0 RWLA1 RWLA2 RWLA3
 + RWLA4 RWLA5 RWLA6 RWLA7 RWLA8 RWLA9 RWLA10 RWLA11 RWLA12 RWLA13 RWLA14 RWLA15 RWLB0 RWLB1 RWLB2 RWLB3
 + RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 FEN0 FEN1 FEN2 FEN3
 + FEN4 FEN5 FEN6 FEN7 FEN8 FEN9 FEN10 FEN11 FEN12 FEN13 FEN14 FEN15 WWL0 WWL1 WWL2 WWL3

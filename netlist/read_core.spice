@@ -3,10 +3,10 @@
 .include netlist/array_far.spice
 
 .subckt read_core CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WE D12 D13 D14 D15
-+ QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15 ISO ISON VPWR VDDP VSS
++ QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15 ISO ISON SEG1_ON SEG1_OFF VPWR VDDP VSS
 
 * clocks
-XCLK CLK ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS clock
+XCLK CLK SEG1_ON ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS clock
 
 * clock pins left out, at 1.6 fF per um of gate width
 * CKL and CKLB: the 16 write registers left out, at 1.68 um each
@@ -68,8 +68,8 @@ CPBH3 PBH3 VSS 16.8f
 
 * rows 14 and 15
 * The write predecode inputs are low, as in every cycle with WE low.
-XR14 PAL2 PAH3 PBL2 PBH3 VSS VSS RCLK WCLK ISO RWLA14 RWLB14 FEN14 WWL14 VDDP VSS dec_row
-XR15 PAL3 PAH3 PBL3 PBH3 VSS VSS RCLK WCLK ISO RWLA15 RWLB15 FEN15 WWL15 VDDP VSS dec_row
+XR14 PAL2 PAH3 PBL2 PBH3 VSS VSS RCLK WCLK ISO SEG1_OFF RWLA14 RWLB14 FEN14 WWL14 VDDP VSS dec_row
+XR15 PAL3 PAH3 PBL3 PBH3 VSS VSS RCLK WCLK ISO SEG1_OFF RWLA15 RWLB15 FEN15 WWL15 VDDP VSS dec_row
 
 * idle rows
 * Rows 0 to 13 are never selected, so each kind of row line shares one driver held low.
@@ -172,9 +172,11 @@ CQB9 QB9 VSS 20f
 CQB10 QB10 VSS 20f
 CQB11 QB11 VSS 20f
 
-* ISO loads left out
-* the 56 row holders of rows 0 to 13 at 0.42 um
-CISOL ISO VSS 38f
+* holder loads left out, at 0.42 um each
+* ISO: the 14 WWL holders of rows 0 to 13
+CISOL ISO VSS 9.4f
+* SEG1_OFF: the 42 RWLA, RWLB and FEN holders of rows 0 to 13
+CSEG1_OFFL SEG1_OFF VSS 28f
 .ends
 
 .subckt read_regfile CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WE D12 D13 D14 D15
@@ -184,12 +186,16 @@ CISOL ISO VSS 38f
 XSEQ CLK RST_N SLEEP SEG1_N SEG2_N ISO_SEQ READY VPWR VSS sequencer
 
 * header and isolation buffers
-XHDR SEG1_N SEG2_N ISO_SEQ ISO ISON VPWR VDDP VSS header
+XHDR SEG1_N SEG2_N ISO_SEQ ISO ISON SEG1_ON SEG1_OFF VPWR VDDP VSS header
 
 * periphery and array
 XCORE CLK RA0 RA1 RA2 RA3 RB0 RB1 RB2 RB3 WE D12 D13 D14 D15
-+ QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15 ISO ISON VPWR VDDP VSS read_core
++ QA12 QA13 QA14 QA15 QB12 QB13 QB14 QB15 ISO ISON SEG1_ON SEG1_OFF VPWR VDDP VSS read_core
 
 * isolation wire across the periphery
 CISO ISO VSS 100f
+
+* segment 1's state, to the clock block and along the decoder
+CSEG1_ON SEG1_ON VSS 20f
+CSEG1_OFF SEG1_OFF VSS 20f
 .ends

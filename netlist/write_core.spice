@@ -62,10 +62,10 @@ CRWLB15 RWLB15 VSS 17f
 CFEN15 FEN15 VSS 16f
 .ends
 
-.subckt write_core CLK WA0 WA1 WA2 WA3 WE D12 D13 D14 D15 ISO ISON VPWR VDDP VSS
+.subckt write_core CLK WA0 WA1 WA2 WA3 WE D12 D13 D14 D15 ISO ISON SEG1_ON SEG1_OFF VPWR VDDP VSS
 
 * clocks
-XCLK CLK ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS clock
+XCLK CLK SEG1_ON ISON CKL CKLB RCLK WCLK OCLK OCLKB PCH_N VDDP VSS clock
 
 * clock pins left out, at 1.6 fF per um of gate width
 * CKL and CKLB: 12 write registers at 1.68 um and 8 address latches at 0.84 um
@@ -123,8 +123,8 @@ CPWH3 PWH3 VSS 16.8f
 
 * rows 14 and 15
 * The read predecode inputs are low, so neither row is read.
-XR14 VSS VSS VSS VSS PWL2 PWH3 RCLK WCLK ISO RWLA14 RWLB14 FEN14 WWL14 VDDP VSS dec_row
-XR15 VSS VSS VSS VSS PWL3 PWH3 RCLK WCLK ISO RWLA15 RWLB15 FEN15 WWL15 VDDP VSS dec_row
+XR14 VSS VSS VSS VSS PWL2 PWH3 RCLK WCLK ISO SEG1_OFF RWLA14 RWLB14 FEN14 WWL14 VDDP VSS dec_row
+XR15 VSS VSS VSS VSS PWL3 PWH3 RCLK WCLK ISO SEG1_OFF RWLA15 RWLB15 FEN15 WWL15 VDDP VSS dec_row
 
 * idle rows
 * Rows 0 to 13 are never selected, so each kind of row line shares one driver held low.
@@ -141,19 +141,25 @@ XWD13 DR13 DRN13 WEN WBL13 WBLB13 VDDP VSS write_driver
 XWD14 DR14 DRN14 WEN WBL14 WBLB14 VDDP VSS write_driver
 XWD15 DR15 DRN15 WEN WBL15 WBLB15 VDDP VSS write_driver
 
-* ISO loads left out
-* 32 output NOR inputs and holders at 4.42 um, and the 56 row holders of rows 0 to 13 at 0.42 um
-CISOL ISO VSS 265f
+* holder and gate loads left out
+* ISO: 32 output NOR inputs and holders at 4.42 um, and the 14 WWL holders of rows 0 to 13 at 0.42 um
+CISOL ISO VSS 236f
+* SEG1_OFF: the 42 RWLA, RWLB and FEN holders of rows 0 to 13 at 0.42 um
+CSEG1_OFFL SEG1_OFF VSS 28f
 .ends
 
 .subckt write_regfile CLK WA0 WA1 WA2 WA3 WE D12 D13 D14 D15 SEG1_N SEG2_N ISO_IN VPWR VSS
 
 * header and isolation buffers
-XHDR SEG1_N SEG2_N ISO_IN ISO ISON VPWR VDDP VSS header
+XHDR SEG1_N SEG2_N ISO_IN ISO ISON SEG1_ON SEG1_OFF VPWR VDDP VSS header
 
 * periphery and array
-XCORE CLK WA0 WA1 WA2 WA3 WE D12 D13 D14 D15 ISO ISON VPWR VDDP VSS write_core
+XCORE CLK WA0 WA1 WA2 WA3 WE D12 D13 D14 D15 ISO ISON SEG1_ON SEG1_OFF VPWR VDDP VSS write_core
 
 * isolation wire across the periphery
 CISO ISO VSS 100f
+
+* segment 1's state, to the clock block and along the decoder
+CSEG1_ON SEG1_ON VSS 20f
+CSEG1_OFF SEG1_OFF VSS 20f
 .ends

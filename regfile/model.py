@@ -30,7 +30,7 @@ class Model:
 
     # read access
     clock_running_ns: float = parameter("ns", "clock deck: CLK pin to RCLK at half the supply, on a running clock")
-    clock_ready_ns: float = parameter("ns", "clock deck: CLK pin to RCLK at the ready edge, where RCLK waits for ISO to fall")
+    clock_ready_ns: float = parameter("ns", "clock deck: CLK pin to RCLK at the ready edge, where segment 1 has already opened the read clock")
     wordline_a_ns: float = parameter("ns", "row deck: RCLK at half the supply to the centre of the rise of a port A "
                                            "stack's current, as RWLA rises on the drawn row with all 32 stacks on")
     wordline_b_ns: float = parameter("ns", "row deck: the same for port B")

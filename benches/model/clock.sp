@@ -33,13 +33,16 @@ Xtie 0 0 vddb vddb tie_high tie_low sky130_fd_sc_hd__conb_1
 
 * sequencer and header
 XSEQ clk rst_n sleep seg1_n seg2_n iso_seq ready vpwr 0 sequencer
-XHDR seg1_n seg2_n iso_seq iso ison vpwr vddp 0 header
-* READY's 20 fF, and ISO's wire, 56 row holders and 32 output drivers' gates at 1.6 fF per um
+XHDR seg1_n seg2_n iso_seq iso ison seg1_on seg1_off vpwr vddp 0 header
+* READY's 20 fF, and ISO's load as the header gives it less the two rows' holders here
 Cready ready 0 20f
-CISO iso 0 364f
+CISO iso 0 228f
+* segment 1's wire, and the 42 read-side holders of rows 0 to 13 at 0.42 um
+CSEG1_ON seg1_on 0 20f
+CSEG1_OFF seg1_off 0 48f
 
 * clock tree
-XCLK clk ison ckl cklb rclk wclk oclk oclkb pch_n vddp 0 clock
+XCLK clk seg1_on ison ckl cklb rclk wclk oclk oclkb pch_n vddp 0 clock
 
 * clock pins left out, at 1.6 fF per um of gate width
 * CKL and CKLB: 21 write registers; RCLK: 28 row gates; WCLK: 14 row gates
@@ -103,8 +106,8 @@ CPBH2 pbh2 0 23.6f
 CPBH3 pbh3 0 16.8f
 
 * rows 14 and 15, never selected here
-XR14 pal2 pah3 pbl2 pbh3 0 0 rclk wclk iso rwla14 rwlb14 fen14 wwl14 vddp 0 dec_row
-XR15 pal3 pah3 pbl3 pbh3 0 0 rclk wclk iso rwla15 rwlb15 fen15 wwl15 vddp 0 dec_row
+XR14 pal2 pah3 pbl2 pbh3 0 0 rclk wclk iso seg1_off rwla14 rwlb14 fen14 wwl14 vddp 0 dec_row
+XR15 pal3 pah3 pbl3 pbh3 0 0 rclk wclk iso seg1_off rwla15 rwlb15 fen15 wwl15 vddp 0 dec_row
 
 .option klu bypass=1
 
@@ -115,6 +118,7 @@ XR15 pal3 pah3 pbl3 pbh3 0 0 rclk wclk iso rwla15 rwlb15 fen15 wwl15 vddp 0 dec_
 .ic v(seg1_n)={vdd} v(seg2_n)={vdd} v(iso_seq)={vdd} v(ready)=0
 .ic v(xhdr.g1b)=0 v(xhdr.g1)={vdd} v(xhdr.g2b)=0 v(xhdr.g2)={vdd}
 .ic v(xhdr.isob)=0 v(iso)={vdd} v(ison)=0
+.ic v(seg1_on)=0 v(seg1_off)={vdd}
 
 .tran 0.02n 60.5n 0 0.5n uic
 

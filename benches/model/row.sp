@@ -18,7 +18,7 @@ Rclk clk_src clk_in 100
 Xclkbuf clk_in 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_8
 
 * clock tree, awake
-XCLK clk vddp ckl cklb rclk wclk oclk oclkb pch_n vddp 0 clock
+XCLK clk vddp vddp ckl cklb rclk wclk oclk oclkb pch_n vddp 0 clock
 
 * clock loads as in the read bench, at 1.6 fF per um of gate width
 * CKL and CKLB: 21 write registers and 8 address latches; RCLK: 28 row gates; WCLK: 14;
@@ -45,8 +45,8 @@ CPB pb 0 20f
 CPW pw 0 20f
 
 * rows 14 and 15
-XR14 0 pa 0 pb 0 pw rclk wclk 0 rwla14 rwlb14 fen14 wwl14 vrow 0 dec_row
-XR15 pa pa pb pb pw pw rclk wclk 0 rwla15 rwlb15 fen15 wwl15 vrow 0 dec_row
+XR14 0 pa 0 pb 0 pw rclk wclk 0 0 rwla14 rwlb14 fen14 wwl14 vrow 0 dec_row
+XR15 pa pa pb pb pw pw rclk wclk 0 0 rwla15 rwlb15 fen15 wwl15 vrow 0 dec_row
 
 * the drawn row, four tiles
 * Write bitlines carry a 1, which row 15 already holds.

@@ -6,10 +6,13 @@ Vpwr vpwr 0 {vdd}
 Vasleep asleep 0 {vdd}
 Vvddp vddp 0 0
 
-XH asleep asleep asleep iso ison vpwr vddp 0 header
+XH asleep asleep asleep iso ison seg1_on seg1_off vpwr vddp 0 header
 
 * isolation wire across the periphery
 Ciso iso 0 100f
+* segment 1's state, to the clock block and along the decoder
+Cseg1_on seg1_on 0 20f
+Cseg1_off seg1_off 0 20f
 
 .option method=gear gmin=1e-15
 

@@ -1,6 +1,7 @@
 sleep model: wordline and output holders
 * One row's drivers and one read column asleep, with ISO high from VDD and VDDP at 0 V. The
-* holders' gates hang on ISO, so the current that ISO delivers is what they draw from VDD. The
+* holders' gates hang on ISO and segment 1's state, both high in sleep and taken here from one
+* source, so the current that it delivers is what they draw from VDD. The
 * macro has 16 rows and 32 read columns.
 
 Viso_row iso_row 0 {vdd}
@@ -8,7 +9,7 @@ Viso_column iso_column 0 {vdd}
 Vvddp vddp 0 0
 Vlow low 0 0
 
-XR low low low low low low low low iso_row rwla rwlb fen wwl vddp 0 dec_row
+XR low low low low low low low low iso_row iso_row rwla rwlb fen wwl vddp 0 dec_row
 XC rbl low low low iso_column q vddp 0 column
 
 * wordline wire and output load

@@ -20,7 +20,7 @@ Breset rst_n 0 V=v(vbench)*v(reset_level)
 
 Xflop clk sleep_d 0 0 vbench vbench sleep sky130_fd_sc_hd__dfxtp_1
 Xseq clk rst_n sleep seg1_n seg2_n iso_seq ready vseq 0 sequencer
-Xhdr seg1_n seg2_n iso_seq iso ison vpwr vddp_header 0 header
+Xhdr seg1_n seg2_n iso_seq iso ison seg1_on seg1_off vpwr vddp_header 0 header
 Vprobe vddp_header vddp 0
 
 * periphery on VDDP
@@ -30,6 +30,9 @@ Cperiphery vddp 0 12p
 * isolation wire and READY load
 Ciso iso 0 100f
 Cready ready 0 20f
+* segment 1's state, to the clock block and along the decoder
+Cseg1_on seg1_on 0 20f
+Cseg1_off seg1_off 0 20f
 
 * VDDP starts discharged
 .ic v(vddp)=0
