@@ -20,6 +20,7 @@ module sequencer (
   logic fall_enable;
   logic clock_rise;
   logic clock_fall;
+  logic clock_tree;
 
   logic seg2_n_q;
   logic iso_q;
@@ -27,8 +28,9 @@ module sequencer (
 
   // Delay SLEEP behind the rising-edge clock
   // Everything that samples at a rising edge takes SLEEP through five kit delay cells, and its
-  // clock through the clock tree and a clock gate (about 0.85 ns at ss_cold). The delay is the
-  // longer, so a SLEEP that changes just after the CLK pin's edge is taken only at the next one.
+  // clock through a clock gate and, for every flop but ISO's, the clock tree (about 0.85 ns at
+  // ss_cold). The delay is the longer, so a SLEEP that changes just after the CLK pin's edge is
+  // taken only at the next one.
   // The falling-edge gate and flop take SLEEP straight from the pin, because SLEEP never
   // changes near a falling edge and its fall must reach them within the high phase.
   sequencer_delay sleep_delay (.A(SLEEP), .X(sleep_late));
@@ -48,6 +50,12 @@ module sequencer (
   sequencer_clock_gate rise_gate (.CLK(CLK), .GATE(rise_enable), .GCLK(clock_rise));
   sequencer_clock_gate fall_gate (.CLK(~CLK), .GATE(fall_enable), .GCLK(clock_fall));
 
+  // Buffer the rising-edge clock for every flop but ISO's
+  // ISO's flop takes the gate's output ahead of this buffer and of the tree that the flow builds
+  // behind it, because ISO must reach the output drivers before the data of a read launched on
+  // the ready edge.
+  sequencer_clock_buffer tree_root (.A(clock_rise), .X(clock_tree));
+
   // Turn segment 1 on at a falling edge
   always_ff @(posedge clock_fall or negedge RST_N) begin
     if (!RST_N)
@@ -57,24 +65,30 @@ module sequencer (
   end
 
   // Turn segment 1 off at a rising edge
-  always_ff @(posedge clock_rise or negedge RST_N) begin
+  always_ff @(posedge clock_tree or negedge RST_N) begin
     if (!RST_N)
       seg1_rise <= 1'b0;
     else if (sleep_late)
       seg1_rise <= seg1_fall;
   end
 
-  // Switch segment 2, isolation and ready at a rising edge
-  always_ff @(posedge clock_rise or negedge RST_N) begin
+  // Switch segment 2 and ready at a rising edge
+  always_ff @(posedge clock_tree or negedge RST_N) begin
     if (!RST_N) begin
       seg2_n_q <= 1'b1;
-      iso_q    <= 1'b1;
       ready_q  <= 1'b0;
     end else begin
       seg2_n_q <= !wake;
-      iso_q    <= !wake;
       ready_q  <= wake;
     end
+  end
+
+  // Switch isolation at a rising edge
+  always_ff @(posedge clock_rise or negedge RST_N) begin
+    if (!RST_N)
+      iso_q <= 1'b1;
+    else
+      iso_q <= !wake;
   end
 
   // Reset can clear both XOR inputs at once. RST_N forces SEG1_N high directly, so the race
@@ -132,6 +146,21 @@ module sequencer_delay (
   sky130_fd_sc_hd__clkdlybuf4s50_1 fifth (.A(tap[3]), .X(X));
 `else
   // Pass A straight through, as the RTL benches need no delay
+  assign X = A;
+`endif
+
+endmodule
+
+// Sequencer clock buffer
+
+module sequencer_clock_buffer (
+  input  logic A,
+  output logic X
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__clkbuf_2 buffer (.A(A), .X(X));
+`else
   assign X = A;
 `endif
 

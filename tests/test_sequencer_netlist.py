@@ -237,3 +237,16 @@ def test_sleep_delay_survives_the_flow():
         assert fields[1] == node, f"the {stage} SLEEP delay cell is driven by {fields[1]}, not {node}"
         node = fields[6]
     print(f"sequencer netlist: SLEEP reaches {node} through five delay cells")
+
+
+def test_model_bench_lists_every_routed_cell():
+    import tomllib
+
+    path = BUILD / "sequencer.spice"
+    assert path.exists(), "missing build/sequencer/sequencer.spice, run make netlist"
+    kinds = set(spice_cells(path.read_text()).values())
+    config = tomllib.loads((ROOT / "signoff/regfile.toml").read_text())
+    listed = next(bench["cell"] for bench in config["bench"] if bench["name"] == "model")
+    missing = sorted(kinds - set(listed))
+    print(f"model bench: {len(kinds)} kit cell kinds in the routed sequencer, {len(missing)} not listed")
+    assert not missing, f"the model bench's cell list lacks {', '.join(missing)}"

@@ -25,19 +25,21 @@ export FAST_LIB_FILES     = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 
-# Build the clock tree without latency balancing, after the rising-edge gate only
+# Build the clock tree without latency balancing, behind the rising-edge gate's buffer only
 # CTS otherwise treats each clock gate as a sink with insertion delay and pads the falling
 # gate's branch with four buffers to match the rising one, which leaves no half cycle for
 # SEG1_N at the slow corner. Five flops need no balancing, and STA still times the skew.
 # A tree on CLK itself would sit ahead of both gates and switch at every edge while the macro
-# sleeps with CLK running, so CLK drives the gates directly.
-export CTS_ARGS = -clk_nets clock_rise -repair_clock_nets -delay_buffer_derate 0 -no_insertion_delay \
+# sleeps with CLK running, so CLK drives the gates directly. ISO's flop sits on the gate's
+# output ahead of the tree.
+export CTS_ARGS = -clk_nets clock_tree -repair_clock_nets -delay_buffer_derate 0 -no_insertion_delay \
                   -dont_use_dummy_load
 
-# Buffer the ports with plain buffers
-# The stock choice for ports off the critical path is a delay buffer, which put 0.13 ns more
-# between the ready edge and ISO falling at ss_cold, and RCLK waits for ISO at the ready edge.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# Drive the ports straight from the logic
+# A port buffer put 0.23 ns more between the ready edge and ISO falling at the slow corner,
+# and ISO's fall has a budget of its own (constraint.sdc). The resizer sizes each port's driver
+# for the load that the constraints give it.
+export DONT_BUFFER_PORTS = 1
 
 # Size the die
 # The core is kept wide enough for two met4 and met5 straps of the platform grid.

@@ -18,12 +18,14 @@ set_propagated_clock [all_clocks]
 
 # Report the worst paths
 report_checks -path_delay max -corner slow -format full_clock_expanded -fields {slew cap fanout}
+report_checks -path_delay max -corner fast -format full_clock_expanded -fields {slew cap fanout}
 report_checks -path_delay min -corner fast -format full_clock_expanded -fields {slew cap fanout}
 report_checks -path_delay min -corner slow -format full_clock_expanded -fields {slew cap fanout}
 report_check_types -violators
 
 # Write the figures
 set setup [worst_slack -max -corner slow]
+set setup_fast [worst_slack -max -corner fast]
 set hold [worst_slack -min -corner fast]
 set hold_slow [worst_slack -min -corner slow]
 set antennas [check_antennas]
@@ -33,4 +35,4 @@ puts $out "hold_slack_fast_ns $hold"
 puts $out "hold_slack_slow_ns $hold_slow"
 puts $out "antenna_nets $antennas"
 close $out
-puts "sequencer flow: slow setup $setup ns, fast hold $hold ns, slow hold $hold_slow ns, $antennas antenna nets"
+puts "sequencer flow: slow setup $setup ns, fast setup $setup_fast ns, fast hold $hold ns, slow hold $hold_slow ns, $antennas antenna nets"

@@ -19,6 +19,14 @@ usage() {
 mode=$1
 work=$(realpath -m "$2")
 out=$(realpath -m "${3:-$work}")
+
+# Find the stock flow, where signoff finds it unless FLOW_HOME names another
+if [ -z "${FLOW_HOME:-}" ]; then
+  FLOW_HOME=/opt/orfs/flow
+  echo "sequencer flow: FLOW_HOME is not set, using signoff's default $FLOW_HOME"
+fi
+[ -f "$FLOW_HOME/Makefile" ] \
+  || fail "FLOW_HOME=$FLOW_HOME holds no Makefile, set FLOW_HOME to the flow folder of OpenROAD-flow-scripts"
 flow_make=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2)
 
 query() {
