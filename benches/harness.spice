@@ -47,9 +47,12 @@ Xb_d13 d13_d 0 0 vddb vddb d13 sky130_fd_sc_hd__buf_1
 Xb_d14 d14_d 0 0 vddb vddb d14 sky130_fd_sc_hd__buf_1
 Xb_d15 d15_d 0 0 vddb vddb d15 sky130_fd_sc_hd__buf_1
 
-* SLEEP from a kit buffer, changing about 0.85 ns before the edge that must not see it
-* The hold at the pin is -0.90 ns, so this is the earliest that a pipeline may move SLEEP.
-Xb_sleep sleep_d 0 0 vddb vddb sleep sky130_fd_sc_hd__buf_1
+* SLEEP through a copy of the clock's path, just inside its hold before the edge that must not see it
+* Its edges then reach the pin as long after their source as CLK's do, at every corner. The
+* 70 fF stands for the CLK pin's load of flop pins, clock tree and sequencer.
+Rsleep sleep_d sleep_in 100
+Xb_sleep sleep_in 0 0 vddb vddb sleep sky130_fd_sc_hd__clkbuf_8
+Csleep sleep 0 70f
 
 * asynchronous reset through a kit buffer, released before the first rising edge
 Vrst rst_src 0 PWL(0 0 7n 0 7.1n {vdd})

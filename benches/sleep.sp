@@ -17,13 +17,13 @@ sleep bench, whole register file from a cold wake through two sleeps
 .tran 0.05n {tstop} 0 50n uic
 
 .control
-save v(clk) v(sleep) v(ready) v(vddp) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) i(vmacro) v(xdut.seg1_n) v(xdut.seg2_n) v(xdut.iso)
+save v(clk) v(sleep) v(ready) v(vddp) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) i(vmacro) v(xdut.seg1_n) v(xdut.seg2_n) v(xdut.iso) v(xdut.xcore.wwl0) v(xdut.xcore.wwl1) v(xdut.xcore.wwl2) v(xdut.xcore.wwl3) v(xdut.xcore.wwl4) v(xdut.xcore.wwl5) v(xdut.xcore.wwl6) v(xdut.xcore.wwl7) v(xdut.xcore.wwl8) v(xdut.xcore.wwl9) v(xdut.xcore.wwl10) v(xdut.xcore.wwl11) v(xdut.xcore.wwl12) v(xdut.xcore.wwl13) v(xdut.xcore.wwl14) v(xdut.xcore.wwl15)
 
 run
 rusage all
 
 set wr_singlescale
 set wr_vecnames
-wrdata sleep_wave.txt v(clk) v(sleep) v(ready) v(vddp) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) i(vmacro) v(xdut.seg1_n) v(xdut.seg2_n) v(xdut.iso)
+wrdata sleep_wave.txt v(clk) v(sleep) v(ready) v(vddp) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) i(vmacro) v(xdut.seg1_n) v(xdut.seg2_n) v(xdut.iso) v(xdut.xcore.wwl0) v(xdut.xcore.wwl1) v(xdut.xcore.wwl2) v(xdut.xcore.wwl3) v(xdut.xcore.wwl4) v(xdut.xcore.wwl5) v(xdut.xcore.wwl6) v(xdut.xcore.wwl7) v(xdut.xcore.wwl8) v(xdut.xcore.wwl9) v(xdut.xcore.wwl10) v(xdut.xcore.wwl11) v(xdut.xcore.wwl12) v(xdut.xcore.wwl13) v(xdut.xcore.wwl14) v(xdut.xcore.wwl15)
 .endc
 .end

@@ -1,12 +1,15 @@
 """Whole macro figures."""
 
 import os
+from pathlib import Path
 
-from regfile.waves import (MeasureError, clock_edges, edge_near, env_float, field_float, field_int, main,
-                           read_table, read_wave, run_file, value_at, window_mean)
+from regfile.pin_timing import CONSTRAINTS, constrained_hold
+from regfile.waves import (MeasureError, clock_edges, crossings, edge_near, env_float, field_float, field_int,
+                           main, read_table, read_wave, run_file, value_at, window_mean)
 
 SAMPLE_DELAY = 4.5e-9
 KINDS = ("function",)
+HALF_PERIOD = 5e-9
 
 
 def read_expect(path, kinds=KINDS):
@@ -90,18 +93,59 @@ def delivered_current(wave):
     return -wave["i(vmacro)"]
 
 
+def guaranteed_lead(path=CONSTRAINTS):
+    """How far ahead of a rising edge of CLK SLEEP may move, from its hold in the flow's constraints."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    hold = constrained_hold(text)
+    if hold >= 0:
+        raise MeasureError(f"{path}: SLEEP's hold is {hold:g} ns, and the benches move SLEEP before the edge")
+    return -hold * 1e-9
+
+
+def sleep_lead(time, clock, sleep, vdd, limit):
+    """Largest lead of a SLEEP change at the pin over the rising edge of CLK that follows it.
+
+    Only changes in the half period before an edge count, because the benches move SLEEP just
+    ahead of the edge that must not see it. Changes before the first edge are the power-up."""
+    rises = crossings(time, clock, vdd / 2, "rise")
+    if len(rises) == 0:
+        raise MeasureError("v(clk) has no rising crossing")
+    changes = crossings(time, sleep, vdd / 2)
+    leads = []
+    for change in changes[changes > rises[0]]:
+        later = rises[rises > change]
+        if len(later) and later[0] - change < HALF_PERIOD:
+            leads.append(float(later[0] - change))
+    if not leads:
+        raise MeasureError("SLEEP never changes in the half period before a rising edge of CLK")
+    lead = max(leads)
+    print(f"SLEEP leads {len(leads)} rising edges of CLK at the pins, by {min(leads) * 1e9:.3f} to "
+          f"{lead * 1e9:.3f} ns", flush=True)
+    if lead > limit:
+        raise MeasureError(f"SLEEP changes {lead * 1e9:.3f} ns before a rising edge of CLK, earlier than "
+                           f"its hold of -{limit * 1e9:.2f} ns allows")
+    return lead
+
+
 def measure():
     vdd = env_float("SIGNOFF_VDD")
+    limit = guaranteed_lead()
     expect = read_expect(os.environ.get("MACRO_EXPECT") or "benches/macro_expect.csv")
     windows = read_windows(os.environ.get("MACRO_WINDOWS") or "benches/macro_windows.csv")
     wave = read_wave(run_file("macro_wave.txt"))
     errors = count_errors(wave, expect, KINDS, vdd)
 
+    # check that SLEEP moves no earlier than its hold allows
+    lead = sleep_lead(wave.time, wave["v(clk)"], wave["v(sleep)"], vdd, limit)
+
     # average power
     start, end = windows["power"][0]
     power = vdd * window_mean(wave.time, delivered_current(wave), start, end)
 
-    return [("errors", errors["function"]), ("power_mw", power * 1e3)]
+    return [("errors", errors["function"]), ("power_mw", power * 1e3), ("sleep_lead_ns", lead * 1e9)]
 
 
 if __name__ == "__main__":

@@ -361,7 +361,7 @@ def measure_column(wave, vdd, trip):
 def read_vectors(cases, flips):
     """What the read bench's measure needs, and the nodes of the read path for the stage times."""
     outputs = sorted({read_post.output_name(case["port"], case["bit"]) for case in cases})
-    writes = sorted({read_post.write_name(flip["bit"]) for flip in flips})
+    writes = sorted({read_post.write_line(kind, flip["bit"]) for flip in flips for kind in ("wbl", "wblb")})
     path = ["v(xdut.xcore.rclk)", *(f"v(xdut.xcore.rbl{port}{bit})" for port in "ab" for bit in range(12, 16))]
     return ["v(clk)", "v(ready)", *outputs, *writes, *path]
 

@@ -2,7 +2,10 @@
 
 import os
 
-from regfile.macro_post import count_errors, delivered_current, read_expect, read_windows
+import numpy as np
+
+from regfile.macro_post import (HALF_PERIOD, count_errors, delivered_current, guaranteed_lead, read_expect,
+                                read_windows, sleep_lead)
 from regfile.waves import (MeasureError, crossings, env_float, main, read_wave, run_file, value_at,
                            window, window_mean)
 
@@ -15,9 +18,12 @@ SETTLE_CHANGE = 0.03
 # A change below 20 nA, 1% of the stretch limit, counts as settled however small the current.
 SETTLE_FLOOR = 20e-9
 COLD_VOLTS = 0.1
-# SLEEP may move at most 0.90 ns before the edge that must not see it, its hold at the pin.
-HOLD_LEAD = 0.90e-9
-HALF_PERIOD = 5e-9
+ISOLATED = 0.1
+# The output NOR takes a high output under 10% of the supply within 0.23 ns of ISO's 50% point
+# at every corner (fs_hot, 23 fF, ISO ramping in 0.4 ns).
+OUTPUT_FALL = 0.3e-9
+WORDLINES = tuple(f"v(xdut.xcore.wwl{row})" for row in range(16))
+OUTPUTS = tuple(f"v(q{port}{bit})" for port in "ab" for bit in range(16))
 
 
 def sleep_current(time, current, vddp, start, end):
@@ -64,41 +70,67 @@ def cold_start(time, clock, vddp, start, end, vdd):
     return level
 
 
-def sleep_lead(time, clock, sleep, vdd):
-    """Largest lead of a SLEEP change at the pin over the rising edge of CLK that follows it.
+def isolated(time, wave, names, start, end, vdd, what, up=None):
+    """Check that none of the named lines rises above 10% of the supply in [start, end].
 
-    Only changes in the half period before an edge count, because the bench moves SLEEP just
-    ahead of the edge that must not see it. Changes before the first edge are the power-up."""
-    rises = crossings(time, clock, vdd / 2, "rise")
+    With up, a line may start the window high, as the last write's wordline does at a sleep
+    edge, and counts from the first time that it is under 10%, which must be no later than up."""
+    limit = ISOLATED * vdd
+    peak = None
+    falls = []
+    for name in names:
+        times, values = window(time, wave[name], start, end)
+        first = 0
+        if up is not None:
+            low = np.nonzero(values <= limit)[0]
+            if len(low) == 0 or times[low[0]] > up:
+                raise MeasureError(f"{name} is still above {ISOLATED * 100:g}% of the supply when ISO is up at "
+                                   f"{up * 1e9:.3f} ns")
+            first = int(low[0])
+            if first:
+                falls.append(f"{name} falling until {times[first] * 1e9:.3f} ns")
+        index = first + int(np.argmax(values[first:]))
+        if peak is None or values[index] > peak[1]:
+            peak = (name, float(values[index]), float(times[index]))
+    name, level, when = peak
+    print(f"{what}: {len(names)} lines low from {start * 1e9:.3f} to {end * 1e9:.3f} ns"
+          f"{''.join(f', {fall}' for fall in falls)}, highest {name} at {level * 1e3:.1f} mV", flush=True)
+    if level > limit:
+        raise MeasureError(f"{name} reaches {level:.3f} V at {when * 1e9:.3f} ns, above {ISOLATED * 100:g}% of "
+                           f"the supply while the {what} must be isolated ({start * 1e9:.3f} to {end * 1e9:.3f} ns)")
+
+
+def iso_up(time, iso, start, vdd):
+    """When ISO stands at half the supply or above, at or after start and within half a period of it."""
+    if value_at(time, iso, start) >= vdd / 2:
+        return start
+    rises = crossings(time, iso, vdd / 2, "rise")
+    rises = rises[(rises > start) & (rises <= start + HALF_PERIOD)]
     if len(rises) == 0:
-        raise MeasureError("v(clk) has no rising crossing")
-    changes = crossings(time, sleep, vdd / 2)
-    leads = []
-    for change in changes[changes > rises[0]]:
-        later = rises[rises > change]
-        if len(later) and later[0] - change < HALF_PERIOD:
-            leads.append(float(later[0] - change))
-    if not leads:
-        raise MeasureError("SLEEP never changes in the half period before a rising edge of CLK")
-    lead = max(leads)
-    if lead > HOLD_LEAD:
-        raise MeasureError(f"SLEEP changes {lead * 1e9:.3f} ns before a rising edge of CLK, earlier than "
-                           f"its hold of -{HOLD_LEAD * 1e9:.2f} ns allows")
-    return lead
+        raise MeasureError(f"v(xdut.iso) does not rise within {HALF_PERIOD * 1e9:g} ns of {start * 1e9:.3f} ns")
+    return float(rises[0])
 
 
 def measure():
     vdd = env_float("SIGNOFF_VDD")
     expect = read_expect(os.environ.get("SLEEP_EXPECT") or "benches/sleep_expect.csv", KINDS)
     windows = read_windows(os.environ.get("SLEEP_WINDOWS") or "benches/sleep_windows.csv",
-                           single=("sleep", "cold"), several=("wake",))
+                           single=("sleep", "cold"), several=("wake", "outputs", "wordlines"))
+    limit = guaranteed_lead()
     wave = read_wave(run_file("sleep_wave.txt"))
     time = wave.time
     current = delivered_current(wave)
     errors = count_errors(wave, expect, KINDS, vdd)
 
     # check that SLEEP moves no earlier than its hold allows
-    lead = sleep_lead(time, wave["v(clk)"], wave["v(sleep)"], vdd)
+    lead = sleep_lead(time, wave["v(clk)"], wave["v(sleep)"], vdd, limit)
+
+    # check the write wordlines and the outputs while isolated
+    iso = wave["v(xdut.iso)"]
+    for start, end in windows["wordlines"]:
+        isolated(time, wave, WORDLINES, start, end, vdd, "write wordlines", up=iso_up(time, iso, start, vdd))
+    for start, end in windows["outputs"]:
+        isolated(time, wave, OUTPUTS, iso_up(time, iso, start, vdd) + OUTPUT_FALL, end, vdd, "outputs")
 
     # check the first wake starts cold
     start, end = windows["cold"][0]

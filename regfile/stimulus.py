@@ -3,6 +3,8 @@ import argparse
 import random
 from dataclasses import dataclass, field
 
+from regfile.macro_post import guaranteed_lead
+
 PERIOD_NS = 10.0
 WORDS = 16
 BITS = 16
@@ -24,11 +26,19 @@ HIGH_LONG_NS = 5.5
 # flop's would. The read and write benches keep the flops for the hold race.
 BUFFER_LAUNCH_NS = 0.05
 
-# SLEEP moves as early as its hold of -0.90 ns at the pin allows, before the edge that must
-# not see it. Its buffer's source ends its ramp 0.74 ns before the source clock's edge, which
-# puts SLEEP at the pin about 0.85 ns ahead of the CLK pin at tt, where the clock buffer is
-# about 0.06 ns slower than SLEEP's. The sleep bench's measurement checks the lead at every edge.
-SLEEP_SOURCE_LEAD_NS = 0.74
+# SLEEP moves as early as its hold at the pin allows, before the edge that must not see it.
+# Its source drives a copy of the clock's path, and each change is centred the hold ahead of
+# the source clock's edge, less a margin. On a short deck of the clock buffer, the SLEEP path
+# and the routed sequencer at the five corners, a rise reached the pin at most 1.6 ps further
+# ahead than its source (ff_hot) and a fall at least 3.5 ps less far (sf_hot). At the cold
+# wake the clock tree is unpowered and loads CLK less, and a fall lost 10 to 21 ps, so the
+# cold wake's source leads by more than the hold. The whole-macro runs at tt came within 5 ps
+# of the short deck, so every margin carries 8 ps more to keep each lead under the hold.
+SLEEP_MARGIN_NS = {"rise": 0.016, "fall": 0.011, "cold": 0.003}
+
+# ngspice writes no sample at 0 ns under uic, so windows from the run's start open at 1 ns,
+# before reset is released at 7 ns.
+RUN_START_NS = 1.0
 
 
 @dataclass
@@ -70,11 +80,12 @@ def start_plan(seed, high_ns, check):
     """A whole-macro plan from power-up: a random array, two edges asleep, then the ready edge.
 
     The ready edge is the first rising edge that sees SLEEP low, because the falling edge
-    before it has already turned segment 1 on. It carries a read and a write."""
+    before it has already turned segment 1 on. It carries two reads and a write, and port B
+    reads the word being written, which returns its power-up value."""
     rng = random.Random(seed)
     plan = Plan(high_ns=high_ns, launch_ns=BUFFER_LAUNCH_NS)
     plan.preset = [rng.getrandbits(BITS) for _ in range(WORDS)]
-    plan.cycles += [Cycle(sleep=1), Cycle(sleep=1), Cycle(ra=3, rb=12, wa=5, we=1, d=0x1234, check=check)]
+    plan.cycles += [Cycle(sleep=1), Cycle(sleep=1), Cycle(ra=3, rb=5, wa=5, we=1, d=0x1234, check=check)]
     return plan, rng
 
 
@@ -127,14 +138,16 @@ def build_sleep_plan(seed=1, sleep_us=50.0):
     cycles.append(Cycle(sleep=1))
 
     # wake: the first edge after the restart still sees SLEEP high
+    # A read returns the word as it was before the same cycle's write, so each ready edge reads
+    # the word that it writes, and no word is written before its retained value is read.
     cycles.append(Cycle(sleep=1))
-    cycles.append(Cycle(ra=9, rb=6, wa=7, we=1, d=0xBEEF, check="wake"))
+    cycles.append(Cycle(ra=7, rb=6, wa=7, we=1, d=0xBEEF, check="wake"))
 
     # second sleep, CLK stopped low for 1 us, then a wake with a read and a write
     plan.low_stop_edge = len(cycles)
     cycles.append(Cycle(sleep=1))
     cycles.append(Cycle(sleep=1))
-    cycles.append(Cycle(ra=7, rb=2, wa=11, we=1, d=0x0F0F, check="wake"))
+    cycles.append(Cycle(ra=7, rb=11, wa=11, we=1, d=0x0F0F, check="wake"))
 
     # read every word on both ports, after both sleeps
     for word in range(WORDS):
@@ -156,9 +169,19 @@ def build_sleep_plan(seed=1, sleep_us=50.0):
     # Each wake window ends half a period after its ready edge, because READY comes through
     # the sequencer's clock gate and flop, up to 1 ns after the edge at ss_cold.
     ready_after = PERIOD_NS / 2
-    plan.windows.append(("wake", 1.0, edges[2] + ready_after))
+    plan.windows.append(("wake", RUN_START_NS, edges[2] + ready_after))
     plan.windows.append(("wake", edges[plan.sleep_edge + 1] - PERIOD_NS, edges[plan.sleep_edge + 2] + ready_after))
     plan.windows.append(("wake", edges[plan.low_stop_edge + 1] - PERIOD_NS, edges[plan.low_stop_edge + 2] + ready_after))
+
+    # isolation from the run's start and from each sleep edge
+    # The outputs must stay low until the ready edge, and the write wordlines until the first
+    # write after it raises its wordline in its low phase.
+    for asleep in (None, plan.sleep_edge, plan.low_stop_edge):
+        start = RUN_START_NS if asleep is None else edges[asleep]
+        ready = next(index for index in range(asleep or 0, len(cycles)) if not cycles[index].sleep)
+        write = next(index for index in range(ready, len(cycles)) if cycles[index].we)
+        plan.windows.append(("outputs", start, edges[ready]))
+        plan.windows.append(("wordlines", start, edges[write] + plan.high_ns))
     return plan
 
 
@@ -175,26 +198,28 @@ def set_edges(plan, tail_ns=PERIOD_NS):
 def build_read_plan():
     """Both ports on the far rows, the keeper case on each port, at the worse of both duty cycles."""
     plan = Plan(far_only=True, high_ns=HIGH_SHORT_NS)
-    # Rows 14 and 15 hold opposite data on bits 12 to 15, and the other bits discharge on both.
-    plan.preset = [MASK] * 14 + [0x5FFF, 0xAFFF]
+    # Row 15 is all ones, so a read of it on both ports runs all 32 stacks of the row. Row 14
+    # holds 0s on bits 12 to 15 for the keeper case, and its other bits discharge.
+    plan.preset = [MASK] * 14 + [READ_KEEPER_ROW, MASK]
 
-    # Each read edge flips the write bitlines of bits 12 to 15 in the direction that couples
-    # against the reads: up into a bitline that discharges, down into one that must stay high.
-    # In the drawn tile WBL of a bit couples into its own RBLB and RBLA, and WBLB of an even
-    # bit more strongly into the RBLA of the odd bit beside it. Every read on the ready edge
-    # is opposed only if both ports read the same row and that row's odd bits differ from the
-    # even ones, so no row is all ones. On the later edges, where the ports read different
-    # rows, two reads an edge see helping coupling.
+    # Every read edge flips the write bitlines of bits 12 to 15 the same way. WBL of a bit
+    # couples into its own RBLB and RBLA, and WBLB of an even bit more strongly into the RBLA
+    # of the odd bit beside it. On the ready edge WBL rises on every bit into all 8 discharging
+    # bitlines, more opposed reads than any other data gives, though RBLA of each odd bit also
+    # sees its neighbour's larger falling WBLB. WBL rises when port B reads row 15 and falls
+    # when it reads row 14, so it falls into port B's held-high bitlines. The last read
+    # repeats the ready edge's rows and flips.
+    # The write registers' slow outputs move every write bitline after the read bitlines have
+    # crossed the mid-supply, on the ready edge as on the others.
     # The sleep edges carry the data and WE that the write registers and bitline latches are
-    # preset to, so that every write bitline flips on the ready edge. The bench has no write
-    # predecode, so no row is written.
-    plan.cycles = [Cycle(sleep=1, we=1, d=0x5000), Cycle(sleep=1, we=1, d=0x5000),
-                   Cycle(ra=15, rb=15, we=1, d=0xA000, check="read"),
-                   Cycle(ra=14, rb=15, we=1, d=0xF000, check="read"),
+    # preset to. The bench has no write predecode, so no row is written.
+    plan.cycles = [Cycle(sleep=1, we=1, d=0x0000), Cycle(sleep=1, we=1, d=0x0000),
+                   Cycle(ra=15, rb=15, we=1, d=READ_DATA, check="read"),
+                   Cycle(ra=14, rb=14, we=1, d=0x0000, check="read"),
+                   Cycle(ra=14, rb=15, we=1, d=READ_DATA, check="read"),
                    Cycle(ra=15, rb=14, we=1, d=0x0000, check="read"),
-                   Cycle(ra=14, rb=14, we=1, d=0x5000, check="read"),
-                   Cycle(ra=15, rb=15, we=1, d=0xA000, check="read"),
-                   Cycle(d=0xA000)]
+                   Cycle(ra=15, rb=15, we=1, d=READ_DATA, check="read"),
+                   Cycle(d=READ_DATA)]
 
     # The low phase before the ready edge is 45% of the period, which leaves segment 1 the
     # least time to raise VDDP, and every high phase after it is 45%, which shortens the read.
@@ -220,6 +245,8 @@ def build_write_plan():
 
 
 READ_BITS = range(12, 16)
+READ_DATA = 0xF000
+READ_KEEPER_ROW = 0x0FFF
 WRITE_BITS = range(12, 16)
 
 
@@ -238,10 +265,12 @@ def write_cell(word, bit, node):
 def read_write_path(plan, bits=READ_BITS, high=0.3):
     """Presets of the read bench's WE and data registers and bitline latches.
 
-    They hold the WE and data of the last edge before the ready edge. VDDP starts at 0 V, so a
-    high node starts at 0.3 V, under any junction's turn-on, and tips its latch as VDDP ramps."""
+    The registers hold the WE and data of the last edge before the ready edge, and the bitlines
+    the data of the last of those edges with WE set. VDDP starts at 0 V, so a high node starts
+    at 0.3 V, under any junction's turn-on, and tips its latch as VDDP ramps."""
     ready = next(index for index, cycle in enumerate(plan.cycles) if not cycle.sleep)
     last = plan.cycles[ready - 1]
+    written = last_write(plan, ready)
     core = "xdut.xcore"
 
     def pair(true, false, one):
@@ -254,13 +283,21 @@ def read_write_path(plan, bits=READ_BITS, high=0.3):
         lines.append(f".ic {pair(f'{core}.xfd{bit}.s', f'{core}.xfd{bit}.sb', one)} "
                      f"{pair(f'{core}.dr{bit}', f'{core}.drn{bit}', one)}")
         # data 1 pulls WBLB low
-        lines.append(f".ic {pair(f'{core}.wbl{bit}', f'{core}.wblb{bit}', one)}")
+        lines.append(f".ic {pair(f'{core}.wbl{bit}', f'{core}.wblb{bit}', (written.d >> bit) & 1)}")
     return lines
+
+
+def last_write(plan, ready):
+    """The last edge before the ready edge with WE set, whose data the write bitlines hold."""
+    writes = [cycle for cycle in plan.cycles[:ready] if cycle.we]
+    if not writes:
+        raise ValueError("no edge before the ready edge sets WE, so the write bitlines have no data")
+    return writes[-1]
 
 
 def write_flips(plan, path, bits=READ_BITS):
     """Each write bitline flip on a read edge, as the level that WBL must reach."""
-    registered = plan.cycles[next(index for index, cycle in enumerate(plan.cycles) if not cycle.sleep) - 1]
+    registered = last_write(plan, next(index for index, cycle in enumerate(plan.cycles) if not cycle.sleep))
     lines = ["edge_ns,bit,wbl"]
     for cycle, edge in zip(plan.cycles, plan.edges_ns):
         if cycle.sleep:
@@ -393,6 +430,29 @@ def clock_pwl(plan, vdd="{vdd}"):
     return points
 
 
+def sleep_leads_ns():
+    """Lead of SLEEP's source over the source clock's edge, rising and falling."""
+    hold_lead = guaranteed_lead() * 1e9
+    return {direction: round(hold_lead - margin, 3) for direction, margin in SLEEP_MARGIN_NS.items()}
+
+
+def sleep_pwl(values, edges_ns, leads_ns, vdd="{vdd}"):
+    """SLEEP's source, each change centred its lead ahead of the last edge that must still see the old level.
+
+    The first fall of a plan that starts asleep is the cold wake's."""
+    points = [(0.0, vdd if values[0] else 0)]
+    cold = bool(values[0])
+    for index in range(1, len(values)):
+        if values[index] == values[index - 1]:
+            continue
+        kind = "rise" if values[index] else "cold" if cold else "fall"
+        cold = False
+        middle = edges_ns[index - 1] - leads_ns[kind]
+        points.append((middle - SLEW_NS / 2, 0 if values[index] else vdd))
+        points.append((middle + SLEW_NS / 2, vdd if values[index] else 0))
+    return points
+
+
 def write_stimulus(plan, path):
     cycles = plan.cycles
     lines = ["* bench stimulus, generated by regfile/stimulus.py, do not edit", ""]
@@ -405,8 +465,11 @@ def write_stimulus(plan, path):
         signals.append((f"d{bit}", [(c.d >> bit) & 1 for c in cycles]))
     lines.append("")
     for name, values in signals:
-        after_ns = -SLEEP_SOURCE_LEAD_NS - SLEW_NS if name == "sleep" else plan.launch_ns
-        lines.append(f"V{name}_d {name}_d 0 {pwl(level_pwl(values, plan.edges_ns, after_ns=after_ns))}")
+        if name == "sleep":
+            points = sleep_pwl(values, plan.edges_ns, sleep_leads_ns())
+        else:
+            points = level_pwl(values, plan.edges_ns, after_ns=plan.launch_ns)
+        lines.append(f"V{name}_d {name}_d 0 {pwl(points)}")
     lines.append("")
     lines.append("* array contents at power-up")
     for word, value in enumerate(plan.preset):

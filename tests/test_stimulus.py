@@ -85,6 +85,76 @@ def test_sleep_plan_cold_window_holds_the_first_falling_edge():
     assert start < plan.edges_ns[1] + plan.high_ns < end <= plan.edges_ns[2]
 
 
+def sleeps(plan):
+    """Index of the first sleeping edge of each sleep, the power-up included."""
+    return [index for index, cycle in enumerate(plan.cycles)
+            if cycle.sleep and (index == 0 or not plan.cycles[index - 1].sleep)]
+
+
+def unread_before_write(plan, first):
+    """Words written after the sleep from edge first before a checked read has returned what they held."""
+    read, overwritten = set(), []
+    for cycle in plan.cycles[first:]:
+        if cycle.check:
+            read |= {cycle.ra, cycle.rb}
+        if cycle.we and not cycle.sleep and cycle.wa not in read | set(overwritten):
+            overwritten.append(cycle.wa)
+    return overwritten, read
+
+
+def test_every_word_is_read_after_each_sleep_before_its_next_write():
+    plan = stimulus.build_sleep_plan(seed=1)
+    assert sleeps(plan) == [0, plan.sleep_edge, plan.low_stop_edge]
+    for first in sleeps(plan):
+        overwritten, read = unread_before_write(plan, first)
+        assert overwritten == [], (first, overwritten)
+        assert read == set(range(16)), first
+
+
+def test_retention_order_catches_ready_edge_writes():
+    # the ready edges write words 7 and 11 and read words 9 and 6, then 7 and 2
+    plan = stimulus.build_sleep_plan(seed=1)
+    plan.cycles[plan.sleep_edge + 2].ra = 9
+    plan.cycles[plan.low_stop_edge + 2].rb = 2
+    assert unread_before_write(plan, plan.sleep_edge)[0] == [7, 11]
+    assert unread_before_write(plan, plan.low_stop_edge)[0] == [11]
+
+
+def test_sleep_plan_isolation_windows():
+    plan = stimulus.build_sleep_plan(seed=1)
+    edges = plan.edges_ns
+    windows = [(name, start, end) for name, start, end in plan.windows if name in ("outputs", "wordlines")]
+    # each ready edge writes, and its wordline may rise once CLK falls after it
+    ready = [2, plan.sleep_edge + 2, plan.low_stop_edge + 2]
+    assert windows == [("outputs", 1.0, edges[2]), ("wordlines", 1.0, edges[2] + 5.5),
+                       ("outputs", edges[plan.sleep_edge], edges[ready[1]]),
+                       ("wordlines", edges[plan.sleep_edge], edges[ready[1]] + 5.5),
+                       ("outputs", edges[plan.low_stop_edge], edges[ready[2]]),
+                       ("wordlines", edges[plan.low_stop_edge], edges[ready[2]] + 5.5)]
+    assert all(plan.cycles[index].we and not plan.cycles[index - 1].we for index in ready)
+
+
+def test_sleep_source_leads_come_from_the_constraints(monkeypatch):
+    margins = stimulus.SLEEP_MARGIN_NS
+    assert set(margins) == {"rise", "fall", "cold"}
+    assert all(abs(margin) < 0.02 for margin in margins.values())
+    assert stimulus.sleep_leads_ns() == {kind: pytest.approx(0.90 - margin) for kind, margin in margins.items()}
+    monkeypatch.setattr(stimulus, "guaranteed_lead", lambda: 1.2e-9)
+    assert stimulus.sleep_leads_ns() == {kind: pytest.approx(1.2 - margin) for kind, margin in margins.items()}
+
+
+def test_sleep_source_is_centred_its_lead_before_the_edge():
+    leads = {"rise": 0.8, "fall": 0.6, "cold": 0.7}
+    points = stimulus.sleep_pwl([1, 1, 0, 1, 1, 0], [10.0, 20.0, 30.0, 40.0, 50.0, 60.0], leads, vdd=1.0)
+    # the cold fall before the 20 ns edge, a rise before the 30 ns edge and a fall before the
+    # 50 ns edge, each ramp 0.1 ns
+    assert [time for time, _ in points] == pytest.approx([0.0, 19.25, 19.35, 29.15, 29.25, 49.35, 49.45])
+    assert [level for _, level in points] == [1.0, 1.0, 0, 0, 1.0, 1.0, 0]
+    # a plan that starts awake has no cold fall
+    points = stimulus.sleep_pwl([0, 1, 0], [10.0, 20.0, 30.0], leads, vdd=1.0)
+    assert [time for time, _ in points] == pytest.approx([0.0, 9.15, 9.25, 19.35, 19.45])
+
+
 def test_buffer_inputs_change_after_the_edge():
     points = stimulus.level_pwl([0, 1, 1, 0], [10.0, 20.0, 30.0, 40.0], vdd=1.0, after_ns=0.05)
     assert [time for time, _ in points] == pytest.approx([0.0, 10.05, 10.15, 30.05, 30.15])
@@ -140,45 +210,87 @@ def test_default_plan_keeps_its_high_phase():
     assert [fall - rise for rise, fall in zip(rises, falls)] == pytest.approx([5.5, 5.5])
 
 
-# per-tile coupling of the drawn tile's extraction, fF
-TILE_COUPLING = {("B", "own_wbl"): 0.801, ("B", "own_wblb"): 0.195, ("A", "own_wbl"): 0.272, ("A", "even_wblb"): 0.951}
+def read_edge_pairs(plan, index, data_before, data):
+    """Opposing cases of one read edge: read bitlines that discharge while a coupled write bitline rises."""
+    from regfile.read_post import coupled_reads
+    cycle = plan.cycles[index]
+    pairs = []
+    for bit in stimulus.READ_BITS:
+        new = (data >> bit) & 1
+        if new == (data_before >> bit) & 1:
+            continue
+        for port, read_bit, _ in coupled_reads("wbl" if new else "wblb", bit):
+            row = cycle.ra if port == "A" else cycle.rb
+            if (plan.preset[row] >> read_bit) & 1:
+                pairs.append((port, read_bit))
+    return pairs
 
 
-def coupling(port, bit, moves):
-    """Net write-bitline movement coupled into a read bitline, positive upward."""
-    if port == "B":
-        return (TILE_COUPLING["B", "own_wbl"] - TILE_COUPLING["B", "own_wblb"]) * moves[bit]
-    net = TILE_COUPLING["A", "own_wbl"] * moves[bit]
-    if bit % 2:
-        net -= TILE_COUPLING["A", "even_wblb"] * moves[bit - 1]
-    return net
-
-
-def test_ready_edge_writes_oppose_every_read():
+def test_ready_edge_runs_every_stack_against_rising_write_bitlines():
     plan = stimulus.build_read_plan()
     ready = next(index for index, cycle in enumerate(plan.cycles) if not cycle.sleep)
     before, cycle = plan.cycles[ready - 1], plan.cycles[ready]
     assert before.we and cycle.we
-    moves = {bit: ((cycle.d >> bit) & 1) - ((before.d >> bit) & 1) for bit in stimulus.READ_BITS}
-    assert all(moves.values()), moves
-    for port, row in (("A", cycle.ra), ("B", cycle.rb)):
-        for bit in stimulus.READ_BITS:
-            discharges = (plan.preset[row] >> bit) & 1
-            net = coupling(port, bit, moves)
-            # up into a bitline that discharges, down into one that must stay high
-            assert (net > 0) if discharges else (net < 0), (port, bit, net)
-    # port B bit 13 reads a 1 against rising WBL
-    assert (plan.preset[cycle.rb] >> 13) & 1 and moves[13] == 1
+
+    # both ports on one row of ones: all 32 stacks of the row discharge
+    assert cycle.ra == cycle.rb and plan.preset[cycle.ra] == stimulus.MASK
+
+    # WBL rises on every bit, into every read bitline of bits 12 to 15
+    pairs = read_edge_pairs(plan, ready, before.d, cycle.d)
+    assert sorted(pairs) == sorted((port, bit) for port in "AB" for bit in stimulus.READ_BITS)
+
+    # no other data opposes more reads, or as many on more bitlines
+    for data in range(0, 0x10000, 0x1000):
+        other = read_edge_pairs(plan, ready, before.d, data)
+        assert (len(other), len(set(other))) <= (len(pairs), len(set(pairs))), hex(data)
+
+
+def test_running_edges_cover_the_keeper_row_and_repeat_the_ready_edge():
+    plan = stimulus.build_read_plan()
+    ready = next(index for index, cycle in enumerate(plan.cycles) if not cycle.sleep)
+    reads = [cycle for cycle in plan.cycles if cycle.check]
+    keeper = [row for row, value in enumerate(plan.preset) if (value >> 12) != 0xF]
+    assert keeper == [14]
+
+    # each port reads the keeper row with the other port on either row
+    pairs = {(cycle.ra, cycle.rb) for cycle in reads[1:]}
+    assert {(14, 14), (14, 15), (15, 14)} <= pairs
+
+    # the last read has the ready edge's rows and data after the same data
+    last = reads[-1]
+    index = plan.cycles.index(last)
+    assert (last.ra, last.rb, last.d) == (plan.cycles[ready].ra, plan.cycles[ready].rb, plan.cycles[ready].d)
+    assert plan.cycles[index - 1].d == plan.cycles[ready - 1].d
 
 
 def test_read_presets_hold_the_last_data_before_the_ready_edge():
     plan = stimulus.build_read_plan()
     lines = " ".join(stimulus.read_write_path(plan))
     assert "v(xdut.xcore.wer)=0.3 v(xdut.xcore.wern)=0" in lines
-    # 0x5000 before the ready edge: bits 12 and 14 high, 13 and 15 low
-    assert "v(xdut.xcore.wbl12)=0.3 v(xdut.xcore.wblb12)=0" in lines
-    assert "v(xdut.xcore.wbl13)=0 v(xdut.xcore.wblb13)=0.3" in lines
+    # 0x0000 before the ready edge: every WBL low
+    assert "v(xdut.xcore.wbl12)=0 v(xdut.xcore.wblb12)=0.3" in lines
+    assert "v(xdut.xcore.wbl15)=0 v(xdut.xcore.wblb15)=0.3" in lines
     assert "v(xdut.xcore.dr15)=0 v(xdut.xcore.drn15)=0.3" in lines
+
+
+def test_read_presets_with_write_enable_low(tmp_path):
+    # the data registers hold the new data with WE low, so the bitlines keep the earlier write
+    plan = stimulus.build_read_plan()
+    plan.cycles[1] = stimulus.Cycle(sleep=1, we=0, d=0xF000)
+    lines = " ".join(stimulus.read_write_path(plan))
+    assert "v(xdut.xcore.wer)=0 v(xdut.xcore.wern)=0.3" in lines
+    assert "v(xdut.xcore.dr13)=0.3 v(xdut.xcore.drn13)=0" in lines
+    assert "v(xdut.xcore.wbl13)=0 v(xdut.xcore.wblb13)=0.3" in lines
+    stimulus.write_flips(plan, tmp_path / "flips.csv")
+    rows = (tmp_path / "flips.csv").read_text().splitlines()
+    assert [row for row in rows[1:] if row.startswith("30.0,")] == ["30.0,12,1", "30.0,13,1", "30.0,14,1", "30.0,15,1"]
+
+
+def test_read_presets_without_a_write_fail():
+    plan = stimulus.build_read_plan()
+    plan.cycles[0].we = plan.cycles[1].we = 0
+    with pytest.raises(ValueError, match="no edge before the ready edge sets WE"):
+        stimulus.read_write_path(plan)
 
 
 def test_read_flips_follow_the_data(tmp_path):
@@ -187,9 +299,11 @@ def test_read_flips_follow_the_data(tmp_path):
     rows = (tmp_path / "flips.csv").read_text().splitlines()
     assert rows[0] == "edge_ns,bit,wbl"
     ready = [row for row in rows[1:] if row.startswith("30.0,")]
-    assert ready == ["30.0,12,0", "30.0,13,1", "30.0,14,0", "30.0,15,1"]
-    # 0xA000 to 0xF000 flips bits 12 and 14 up only
-    assert [row for row in rows[1:] if row.startswith("40.0,")] == ["40.0,12,1", "40.0,14,1"]
+    assert ready == ["30.0,12,1", "30.0,13,1", "30.0,14,1", "30.0,15,1"]
+    # 0xF000 to 0x0000 flips every bit down
+    assert [row for row in rows[1:] if row.startswith("40.0,")] == ["40.0,12,0", "40.0,13,0", "40.0,14,0", "40.0,15,0"]
+    # the last edge, with WE low, flips nothing
+    assert not [row for row in rows[1:] if row.startswith("80.0,")]
 
 
 def test_committed_read_files_match_the_generator(tmp_path):

@@ -72,7 +72,12 @@ def macro_case():
     spike at 85 ns lies outside every wake window), three function errors
     (B0 at 45 ns wrong at both samples, A3 at 55 ns late, B7 at 65 ns glitch
     at the next edge), no wake error, one retention error (B15 at 1465 ns), and SLEEP
-    falling 0.8 ns and 0.85 ns before the 15 ns and 1455 ns edges."""
+    falling 0.8 ns and 0.85 ns before the 15 ns and 1455 ns edges.
+
+    ISO is high from the start to 26 ns and from 96 ns to 1466 ns, and every output falls
+    at 96.15 ns, 0.15 ns after ISO's 50% point. The writes of the 25 ns and 1465 ns edges raise
+    WWL5 and WWL7 in their low phases, and those of the 35 ns and 85 ns edges WWL3 and WWL9,
+    which falls from 95.3 ns to 95.5 ns, after the 95 ns edge."""
     end = 1512.0
     rises = [5 + 10 * k for k in range(10)] + [1455 + 10 * k for k in range(6)]
     checkerboard, inverse = 0xAAAA, 0x5555
@@ -95,8 +100,8 @@ def macro_case():
             points = sorted(points + [(1465.9, 0), (1466.1, VDD), (1473.9, VDD), (1474.1, 0)])
         return points
 
-    port_a_changes = [(26, checkerboard, 0.2), (56, inverse, 0.2), (1466, checkerboard, 0.2)]
-    port_b_changes = [(26, inverse, 0.2)]
+    port_a_changes = [(26, checkerboard, 0.2), (56, inverse, 0.2), (96.15, 0, 0.2), (1466, checkerboard, 0.2)]
+    port_b_changes = [(26, inverse, 0.2), (96.15, 0, 0.2), (1466, inverse, 0.2)]
     signals = {
         "v(clk)": clock(rises, end),
         "v(sleep)": [(0, VDD)] + ramp(14.1, 14.3, VDD, 0) + ramp(99.9, 100.1, 0, VDD)
@@ -106,7 +111,16 @@ def macro_case():
         "v(vddp)": [(0, 0)] + ramp(12, 16, 0, VDD) + [(105, VDD), (200, 0.5), (300, 0.31), (400, 0.302),
                                                        (1400, 0.300), (1448, 0.300)]
                    + ramp(1448.5, 1452, 0.300, VDD) + [(end, VDD)],
+        "v(xdut.iso)": [(0, VDD)] + ramp(25.9, 26.1, VDD, 0) + ramp(95.9, 96.1, 0, VDD)
+                       + ramp(1465.9, 1466.1, VDD, 0) + [(end, 0)],
     }
+    pulses = {5: (30.1, 34.9), 3: (40.1, 44.9), 9: (90.1, 95.3), 7: (1470.1, 1474.9)}
+    for row in range(16):
+        points = [(0, 0)]
+        if row in pulses:
+            rise, fall = pulses[row]
+            points += ramp(rise, rise + 0.2, 0, VDD) + ramp(fall, fall + 0.2, VDD, 0)
+        signals[f"v(xdut.xcore.wwl{row})"] = points + [(end, 0)]
     for bit, points in bus(16, port_a, port_a_changes, end).items():
         signals[f"v(qa{bit})"] = points
     for bit, points in bus(16, port_b, port_b_changes, end).items():

@@ -6,7 +6,7 @@ The macro is a 16-word by 16-bit register file with two read ports (A and B) and
 
 Every input is sampled at the rising edge of CLK. The read addresses pass through latches (`rlatch`) that are transparent while CLK is low. The write address, WE and data go into rising-edge registers (`wflop`). The latch and register clocks are CKLB, an `inv_8` straight from the CLK pin, and CKL, one stage later. Every latch and register input first passes a slow inverter (`inv_slow`, 0.8 um gates), which holds the sampled value past the closing clock. This gives a hold time of 0 ns at the pin against a kit flop on the same clock.
 
-While CLK is high, RCLK (CLK AND NOT ISO, a NAND2 and an `inv_8` from the pin) enables the row NAND3 of each read port. The selected read wordlines rise, and FEN, the NAND of the two ports' active-low row selects, turns on the footers of every row that either port reads. The read bitlines discharge through the selected stacks, a skewed inverter senses each one, and the output latches are transparent. The sense inverter (0.84 um nfet, 3 um pfet) is twice as wide as the first one, so that its trip's mismatch leaves the keeper case its margin when a write's bitlines couple into a bitline that must stay high. QA and QB are NOR(latch, ISO) drivers into 20 fF.
+While CLK is high, RCLK (CLK AND SEG1_ON, a NAND2 and an `inv_8` from the pin) enables the row NAND3 of each read port. The selected read wordlines rise, and FEN, the NAND of the two ports' active-low row selects, turns on the footers of every row that either port reads. The read bitlines discharge through the selected stacks, a skewed inverter senses each one, and the output latches are transparent. The sense inverter (0.84 um nfet, 3 um pfet) is twice as wide as the first one, so that its trip's mismatch leaves the keeper case its margin when a write's bitlines couple into a bitline that must stay high. QA and QB are NOR(latch, ISO) drivers into 20 fF.
 
 While CLK is low, WCLK (NOT CLK AND NOT ISO) enables the write row NAND3, whose other inputs are the predecoded write address, and the low address pair's predecode includes the registered WE. A cycle with WE low therefore raises no write wordline. Each register's true output Q passes one long inverter (`inv_long`, 1.2 um gates) and its complement QN a second, slow one (`inv_slow`). DR and the write address therefore change only after the previous write wordline has fallen at the rising edge. The write hold, from that wordline at 10% of the supply to the first 10% movement of the next write's bitline pair, is at least 0.25 ns at every corner (write bench). Between writes each bitline pair is held as a latch, by cross-coupled pfets to VDDP and cross-coupled minimum nfets to VSS, so neither bitline floats once WEN falls.
 
@@ -33,7 +33,7 @@ In a row that neither port reads, FEN is low, so every path from a read bitline 
 
 ## Isolation and sleep
 
-ISO from the sequencer is buffered in the header block on VDD (ISO and ISON). ISO gates RCLK and WCLK, so every read wordline, FEN and write wordline is held low in logic while ISO is high, and it is the second input of every output NOR. A small NMOS holder on VDD's ISO keeps each wordline, FEN and output low while VDDP is down. The WE register is not cleared by ISO. It loads at every rising edge, the ready edge included, and the write wordline clock is held off until ISO falls. ISO falls after CLK has risen at the ready edge, so the write clock is off when the gate opens, and a write launched on the ready edge takes place in the low phase that follows.
+ISO from the sequencer is buffered in the header block on VDD (ISO and ISON). ISON gates WCLK, so every write wordline is held low in logic while ISO is high, and ISO is the second input of every output NOR. The read side follows segment 1 instead. The header buffers SEG1_N into SEG1_ON, which gates RCLK, and SEG1_OFF, which drives the holders of RWLA, RWLB and FEN. Segment 1 turns on at the falling edge before the ready edge, half a cycle before ISO falls, and RCLK is low anyway while CLK is low, so the read launched on the ready edge runs as fast as a running read. A read wordline that glitches while VDDP ramps disturbs no cell, because the read stacks do not touch the storage nodes, and precharge is on through that low phase. Small NMOS holders on VDD keep every line low while VDDP is down, those of WWL and the outputs on ISO and those of the read side on SEG1_OFF. ISO must still fall through the output NORs before a running read's data reaches them, or the ready edge would read late at the outputs, so the flow's constraints bound its delay from CLK. The WE register is not cleared by ISO. It loads at every rising edge, the ready edge included, and the write wordline clock is held off until ISO falls. ISO falls after CLK has risen at the ready edge, so the write clock is off when the gate opens, and a write launched on the ready edge takes place in the low phase that follows.
 
 RST_N, an asynchronous active-low reset on VDD, puts the sequencer in the sleep state (both segments off, ISO high, READY low).
 
@@ -62,7 +62,7 @@ The array is 97% of the sleep current, about 6.6 nA a cell at ff_hot and 8.0 nA 
 
 ## Behavioural model
 
-The model (regfile/model.py) gives read access as the sum of four stages. The clock stage runs from the CLK pin to RCLK on the ready edge, where RCLK waits for ISO to fall, because that read is the slowest at every corner. The wordline stage runs from RCLK to the centre of the rise of a stack's current, not to RWL at half the supply, because the stack is still turning on while RWL rises, and timing it from the 50% point left the bitline stage 20 to 24% short. The bitline stage is the read bitline's capacitance times the swing from the precharge level to the sense inverter's trip, over the stack's current with all 32 stacks of the row on the four footers. The output stage is timed on real reads of the column deck, because a linear bitline ramp read 6 to 14% fast. The energies per read, per write and per idle cycle come from the same decks. The sleep model (regfile/sleep_model.py) sums subthreshold and junction leakage of the array, the header with VDDP settled, the holders and the sequencer, each fitted to its block deck at two supplies and three temperatures, and charges VDDP through segment 1 for the wake.
+The model (regfile/model.py) gives read access as the sum of four stages. The clock stage runs from the CLK pin to RCLK, the later of the ready edge and a running edge. Since segment 1's state opens the read clock half a cycle before the ready edge, the two differ by a few picoseconds. The wordline stage runs from RCLK to the centre of the rise of a stack's current, not to RWL at half the supply, because the stack is still turning on while RWL rises, and timing it from the 50% point left the bitline stage 20 to 24% short. The bitline stage is the read bitline's capacitance times the swing from the precharge level to the sense inverter's trip, over the stack's current with all 32 stacks of the row on the four footers. The output stage is timed on real reads of the column deck, because a linear bitline ramp read 6 to 14% fast. The energies per read, per write and per idle cycle come from the same decks. The sleep model (regfile/sleep_model.py) sums subthreshold and junction leakage of the array, the header with VDDP settled, the holders and the sequencer, each fitted to its block deck at two supplies and three temperatures, and charges VDDP through segment 1 for the wake.
 
 The model leaves out the write address registers and predecode, the leakage of the array and the periphery while awake, and the periphery's short-circuit current while VDDP ramps. Its wake load uses a 12 pF estimate of the periphery, which draws more charge than the whole macro does, so its wake energy is an upper bound.
 
@@ -88,7 +88,7 @@ The whole-macro benches drive their inputs from kit buffers whose inputs change 
 
 | plan | as built | reason |
 |---|---|---|
-| every wordline, FEN and output driver has ISO as a logic input | ISO gates RCLK and WCLK, and each output NOR | same logic with 96 fewer gates |
+| every wordline, FEN and output driver has ISO as a logic input | ISO gates WCLK and each output NOR, segment 1's state gates RCLK | same logic with 96 fewer gates |
 | WE register cleared while ISO is high | WE register loads freely, write clock gated by ISO | a write on the ready edge was lost |
 | latches close on an early tap with delay on the inputs | CKLB straight from the pin, slow input inverters | the early tap closed 0.5 ns after the pin and the address raced through at tt |
 | SEG1 over 100 um | SEG1 840 um of high-Vt device | the ramp at ss_cold with 39 pF needed about 7 ohm in the header's sizing runs |
@@ -96,4 +96,4 @@ The whole-macro benches drive their inputs from kit buffers whose inputs change 
 | rows share supply rails | each row of the tile has its own rails | mirroring the second row would flip its read stacks |
 | bit cell of 3.2 um by 3.0 um | 3.6 um by 4.7 um | the stacked device bands under the logic rules |
 | whole-macro benches launch inputs from kit flops | kit buffers timed to the clock, SLEEP 0.85 ns before the edge that must not see it | 600 fewer devices in the two longest benches, and SLEEP at its guaranteed hold |
-| inputs sampled with a hold time of 0 ns | SLEEP behind four delay cells, with a hold time of -0.90 ns | a flop whose clock leads CLK must not wake or sleep the macro one edge early |
+| inputs sampled with a hold time of 0 ns | SLEEP behind five delay cells, with a hold time of -0.90 ns | a flop whose clock leads CLK must not wake or sleep the macro one edge early |

@@ -76,3 +76,6 @@ The first SLEEP delay put four kit delay gates (sky130_fd_sc_hd__dlygate4sd3_1) 
 
 ## Delay gate outside its model's range at the ss corner
 In the first clean-clone CI with the routed sequencer, the whole macro drew 0.109 uA asleep at ss_cold, against 0.006 uA at tt, and the sleep model's sequencer deck 0.187 uA. Each delay gate drew 18 nA. Its 0.5 um long pfet_01v8_hvt falls in a model bin whose Dsub and Pclm come out negative at the ss corner, at every temperature. ngspice stops on that with its model checks on, and signoff's runs turn the checks off, so the gate was simulated with impossible parameters: it leaked and took 0.29 ns at ss, -40 C, against 0.39 ns at tt and 0.94 ns in the kit's Liberty. SLEEP's set-up at ss_cold was therefore optimistic. The delay is now five kit clock delay buffers (sky130_fd_sc_hd__clkdlybuf4s50_1), whose devices pass the model checks at every corner, and the flow may not use the delay gate for its hold buffers either.
+
+## Ready-edge read held back by ISO
+The read wordline clock was gated by ISON, so on the ready edge RCLK waited for ISO to fall, through the sequencer's clock gate, clock tree, flop and port buffer and then the header's ISON buffer. At ss_cold, -40 C the read wordlines rose 1.845 ns after CLK on the ready edge against 0.69 to 0.74 ns on every running edge, and the ready edge read in 3.070 ns against 1.874 ns. Nothing needs that wait, because RCLK is low anyway while CLK is low and SEG1_N reports segment 1 on half a cycle before the ready edge. The header now buffers SEG1_N into SEG1_ON for the read clock NAND and SEG1_OFF for the RWLA, RWLB and FEN holders, and ISO keeps only the write clock, the write wordline holders and the output NORs. In a `signoff sim` of the read bench at ss_cold the read wordlines then rose 0.705 ns after CLK on the ready edge and access fell to 1.852 ns, set by a running edge.
