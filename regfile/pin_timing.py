@@ -668,6 +668,14 @@ def constrained_hold(text):
     return float(found[0])
 
 
+def constrained_fall_window(text):
+    """SLEEP's maximum input delay in the flow's constraints, the latest fall after CLK rises that timing checks."""
+    found = re.findall(r"set_input_delay\s+-clock\s+CLK\s+-max\s+(-?[0-9.]+)\s+\[get_ports\s+SLEEP\]", text)
+    if len(found) != 1:
+        raise MeasureError(f"the constraints give SLEEP {len(found)} maximum input delays of its own, not one")
+    return float(found[0])
+
+
 def guaranteed_hold(rows, guarantee):
     """The worst SLEEP hold over its hold corners and both edges, which must not exceed the guarantee."""
     worst_row = max((row for row in rows if row["kind"] == "hold" and row["point"] in SLEEP_HOLD_POINTS),
@@ -680,7 +688,9 @@ def guaranteed_hold(rows, guarantee):
 
 def sleep_markdown(rows, runs, cpu_s, run_commit):
     by_key = {(row["input"], row["kind"], row["point"]): row for row in rows}
-    hold, worst_row = guaranteed_hold(rows, constrained_hold(CONSTRAINTS.read_text()))
+    constraints = CONSTRAINTS.read_text()
+    hold, worst_row = guaranteed_hold(rows, constrained_hold(constraints))
+    fall_window = constrained_fall_window(constraints)
     fall_setup = worst(rows, "SLEEP falling", "setup", SETUP_POINTS)
     step_ns = max(high - low for low, high in SLEEP_BOUNDS.values()) / 2 ** SLEEP.steps
     lines = [
@@ -711,7 +721,9 @@ def sleep_markdown(rows, runs, cpu_s, run_commit):
         f"minimum input delay in the flow's constraints (flow/sequencer/constraint.sdc), and the worst hold "
         f"measured is {fmt(worst_row['figure_ns'])} ns ({worst_row['input']} at {worst_row['corner']}). A falling SLEEP "
         f"must reach the pin {fmt(fall_setup['figure_ns'])} ns before CLK falls ({fall_setup['corner']}), so with "
-        f"a 4.5 ns high phase it may fall up to {4.5 - fall_setup['figure_ns']:.3f} ns after CLK rises.",
+        f"a 4.5 ns high phase it still wakes the macro in simulation when it falls {4.5 - fall_setup['figure_ns']:.3f} ns "
+        f"after CLK rises. The datasheet guarantees a fall up to {fall_window:.2f} ns after CLK rises, SLEEP's maximum "
+        "input delay in the constraints, which the flow times at the slow corner with a 4.5 ns high phase.",
         "",
         "| edge | corner | set-up (ns) | run | hold (ns) | run | failed at (ns) |",
         "|---|---|---|---|---|---|---|",

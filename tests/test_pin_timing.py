@@ -444,3 +444,15 @@ def test_page_takes_the_worst_designated_corner():
     assert "| D | 0.400 | tt, 27 C | -0.020 | ff_hot, -40 C |" in page
     assert "least margin is 20 ps, on RA, RB at ff_hot, -40 C" in page
     assert "commit abc1234" in page and "60 runs took 30.0 CPU-minutes" in page
+
+
+def test_constrained_fall_window_reads_sleeps_own_maximum_delay():
+    text = ("set_input_delay -clock CLK -max 2.0 $inputs\n"
+            "set_input_delay -clock CLK -max 3.5 [get_ports SLEEP]\n"
+            "set_input_delay -clock CLK -min -0.90 [get_ports SLEEP]\n")
+    assert pin_timing.constrained_fall_window(text) == pytest.approx(3.5)
+    assert 2.0 < pin_timing.constrained_fall_window(pin_timing.CONSTRAINTS.read_text()) < 4.5
+    with pytest.raises(pin_timing.MeasureError):
+        pin_timing.constrained_fall_window("set_input_delay -clock CLK -max 2.0 $inputs\n")
+    with pytest.raises(pin_timing.MeasureError):
+        pin_timing.constrained_fall_window(text + text)
