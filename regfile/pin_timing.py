@@ -576,7 +576,7 @@ def corner_rows(groups, by_key):
     return rows
 
 
-def markdown(rows, steps, runs, cpu_s, run_commit):
+def markdown(rows, steps, runs, cpu_s, run_commit, jobs=2):
     groups = ("RA, RB", "WA", "D", "WE")
     by_key = {(row["input"], row["kind"], row["point"]): row for row in rows}
     step_ns = max(high - low for low, high in BOUNDS.values()) / 2 ** steps
@@ -655,7 +655,7 @@ def markdown(rows, steps, runs, cpu_s, run_commit):
         "or register and predecode but are not simulated here. SLEEP has a section of its own below. The runs "
         "have no mismatch.",
         "",
-        f"The {runs} runs took {cpu_s / 60:.1f} CPU-minutes in all, at most two at once.",
+        f"The {runs} runs took {cpu_s / 60:.1f} CPU-minutes in all, at most {jobs} at once.",
     ]
     return "\n".join(lines) + "\n"
 
@@ -851,7 +851,7 @@ def run(args):
     sleep_cpu = sum(step["cpu_s"] for step in sleep_steps)
     if whole:
         other = [row for row in rows if row["input"] not in SLEEP_GROUPS]
-        page = markdown(other, args.steps, len(steps) - len(sleep_steps), cpu_s - sleep_cpu, run_commit)
+        page = markdown(other, args.steps, len(steps) - len(sleep_steps), cpu_s - sleep_cpu, run_commit, args.jobs)
     elif [bench.name for bench in benches] == [SLEEP.name]:
         page = DOC.read_text()
     else:
