@@ -402,3 +402,105 @@ cases through the design as built. These cases came out of that reading, and no 
        records and comments are corrected: the pull-ups are weak for fs_hot, reset is released
        before the first rising edge, and ISO carries about 245 fF.
      - macro bench ``errors`` at every corner
+
+The macro was read again after those repairs landed (the sequencer as routed with its SLEEP
+delay, the read bench at 45% duty with its write bitlines preset against the ready-edge reads, the
+keeper case with the write aggressor, the wider sense inverter). The reviewer read the sequencer's
+RTL, constraints, flow and routed SPICE, the clock, header, column and row-decoder cells, the
+read, column and sleep benches with their measurements, and the README and datasheet, and ran
+``make netlist`` and one read bench at ss_cold, -40 C. These cases came out of that reading, and
+no limit was eased. The last column names the run that shows each case closed, the clean-clone CI
+of commit CI_COMMIT unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss_cold, -40 C the read wordlines rose 1.845 ns after CLK on the ready edge and 0.69 to
+       0.74 ns on every running edge, so the ready edge read in 3.070 ns and every other edge
+       within 1.874 ns. RCLK waited for ISO through the sequencer's clock gate, clock tree, flop
+       and port buffer and the header's ISON buffer, which nothing needs.
+     - serious
+     - The header buffers SEG1_N into SEG1_ON, which gates RCLK, and SEG1_OFF, which drives the
+       RWLA, RWLB and FEN holders, so the read clock opens at the falling edge before the ready
+       edge. ISO keeps WCLK, the WWL holders and the output NORs (doc/failures.md).
+     - read bench ``ready_access_ns``, ``running_access_ns`` and row ``read_ready_edge``
+       (at most 1.05) at every corner and both temperature ends
+   * - T2
+     - With the read clock opened early, ISO must still fall through the output NORs before a
+       running read's data reaches them, and the constraints let ISO arrive as late as 7.8 ns.
+     - serious
+     - ISO's fall has an output delay of 8.45 ns in constraint.sdc (1.55 ns from CLK at the slow
+       Liberty corner, scaled from 1.00 ns in the read bench at ss_cold, -40 C, where the
+       slowest running read's latch output crosses mid-supply 1.55 ns after CLK and ISO takes
+       0.55 ns from the sequencer's pin to the NORs). ISO's flop takes the rising gate's output
+       ahead of the clock tree, and the ports are driven without port buffers. ISO now reaches
+       10% at the NORs 0.36 ns before the slowest running read's latch output.
+     - ``sequencer_flow`` setup slack and violations, read bench row ``read_ready_edge``
+   * - T3
+     - The cold and warm wakes had no check that no write wordline rises and no output leaves
+       0 V while the macro is isolated.
+     - major
+     - The sleep bench saves every WWL and output. Its measurement fails a run in which a WWL
+       rises above 10% of the supply from the sleep edge, or the run's start, until the first
+       write's low phase after each wake, or an output stands above 10% from ISO's rise plus
+       0.3 ns until each ready edge.
+     - sleep bench at every corner (``wake_errors``, ``retention_errors``, and the run itself)
+   * - T4
+     - A rising write bitline started to move 2.29 to 2.41 ns after CLK at ss_cold, while running
+       reads were below 0.6 of the supply by 0.99 to 1.13 ns. On the ready edge a complementary
+       write bitline fell during a discharge and helped it, and the edge ran 28 of the row's 32
+       stacks. read_post only asked that each flip happen before the next edge.
+     - major
+     - Both ports read a row of ones on the ready edge, so all 32 stacks of the far row are on,
+       with the data raising WBL on every measured bit. read_post prints each opposing case's
+       lead and counts the late ones in ``late_flips``. No preset or data makes an opposing
+       write bitline lead its read, because the registers' slow outputs that carry the write
+       hold move every write bitline 0.6 to 1.8 ns after the reads cross mid-supply, on the ready
+       edge as on running edges. Row ``read_aggressor_in_time`` stays open after three recorded
+       attempts (doc/aggressor-timing.md). The coupling bears on the bitlines held high, the
+       column bench's keeper case with the write aggressor.
+     - read bench ``aggressor_lead_ns`` and ``late_flips`` (open, signoff/pending),
+       tests/test_read_post.py on a recorded wave with a late flip, and row
+       ``column_keeper_margin``
+   * - T5
+     - The flow timed CLK at 50% duty, while the datasheet accepts 45% to 55%. The setup row's
+       path to SEG1_N had 0.53 ns at the 5 ns half cycle and about 0.03 ns at 4.5 ns.
+     - major
+     - Every rise-to-fall and fall-to-rise pair carries 0.5 ns more clock uncertainty, for setup
+       and hold. The routed setup slack at the slow corner is 0.187 ns after the changes of T2,
+       on the path from SLEEP into the falling clock gate.
+     - ``sequencer_flow`` rows at the slow and fast corners
+   * - T6
+     - Word 11 was written on the ready edge after the 1 us sleep and word 7 after the 50 us
+       sleep before their retained values were read.
+     - minor
+     - Each wake's ready edge reads the word it writes, and the read of a word written in the
+       same cycle returns its value from before the sleep. A test checks that every word is read
+       after each sleep before its next write.
+     - sleep bench ``retention_errors`` and ``wake_errors``, tests/test_stimulus.py
+   * - T7
+     - sleep_post.py and stimulus.py held SLEEP's guaranteed hold as constants, the lead reached
+       0.841 ns of the 0.90 ns at ff_hot, and macro_post did not check the lead.
+     - minor
+     - Both read the guarantee from constraint.sdc through pin_timing's parser. SLEEP's source
+       drives a copy of the clock's path (100 ohm into a clkbuf_8 with the CLK pin's load), so
+       its lead tracks the clock at every corner, and both whole-macro measurements fail a lead
+       over the guarantee.
+     - sleep and macro bench ``sleep_lead_ns`` at every corner
+   * - T8
+     - The datasheet let SLEEP fall up to 4.441 ns after CLK, while the constraints timed only
+       2.0 ns. ``make netlist`` stopped on an unset FLOW_HOME. Stale text: four delay cells, and
+       56 row holders and 364 fF of ISO load in the model's clock deck.
+     - minor
+     - SLEEP's maximum input delay is 3.5 ns, which the flow meets at a 4.5 ns high phase, and
+       the datasheet and doc/pin-timing.md give that window. The flow script falls back to
+       signoff's FLOW_HOME, /opt/orfs/flow, and stops with a message naming FLOW_HOME when that
+       holds no flow. The text and the clock deck's loads are corrected.
+     - tests/test_sequencer_flow_home.py, ``sequencer_flow``, model bench at every corner
