@@ -410,7 +410,7 @@ RTL, constraints, flow and routed SPICE, the clock, header, column and row-decod
 read, column and sleep benches with their measurements, and the README and datasheet, and ran
 ``make netlist`` and one read bench at ss_cold, -40 C. These cases came out of that reading, and
 no limit was eased. The last column names the run that shows each case closed, the clean-clone CI
-of commit CI_COMMIT unless another run is named.
+of commit a4e00e5 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -462,8 +462,8 @@ of commit CI_COMMIT unless another run is named.
        with the data raising WBL on every measured bit. read_post prints each opposing case's
        lead and counts the late ones in ``late_flips``. No preset or data makes an opposing
        write bitline lead its read, because the registers' slow outputs that carry the write
-       hold move every write bitline 0.6 to 1.8 ns after the reads cross mid-supply, on the ready
-       edge as on running edges. Row ``read_aggressor_in_time`` stays open after three recorded
+       hold move every write bitline after the reads cross mid-supply, by 0.51 ns at least, on the
+       ready edge as on running edges. Row ``read_aggressor_in_time`` stays open after three recorded
        attempts (doc/aggressor-timing.md). The coupling bears on the bitlines held high, the
        column bench's keeper case with the write aggressor.
      - read bench ``aggressor_lead_ns`` and ``late_flips`` (open, signoff/pending),

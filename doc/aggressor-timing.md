@@ -36,3 +36,5 @@ The data registers are preset to 0xF000 with WE registered low, so that only the
 The inverse data, so that WBLB, the earlier of the two rising lines, rises on every bit. Six opposing cases on the ready edge, least lead -0.689 ns at -40 C and -0.760 ns at 100 C, late_flips 20, the best figure of the three. WBLB reaches its 10% point 1.80 to 1.84 ns after CLK.
 
 On running edges the write bitlines move only after sensing as well, so the coupling of a write bitline bears on the bitlines that must stay high through the high phase. That is the keeper case, which the column bench runs with the write drivers flipping against it (`column_keeper_margin`).
+
+In the clean-clone CI of commit a4e00e5 the kept arrangement gives 22 late cases in every run of the read bench, with least leads from -0.515 ns (ff_hot, -40 C) to -1.346 ns (sf_hot, -40 C).

@@ -37,7 +37,7 @@ ISO from the sequencer is buffered in the header block on VDD (ISO and ISON). IS
 
 RST_N, an asynchronous active-low reset on VDD, puts the sequencer in the sleep state (both segments off, ISO high, READY low).
 
-SLEEP reaches the sequencer's rising-edge clock gate and flops through five kit clock delay buffers (sky130_fd_sc_hd__clkdlybuf4s50_1), which hold it back longer than the gated clock takes to reach the flops. The kit's delay gate sky130_fd_sc_hd__dlygate4sd3_1 is kept out of the sequencer, the flow's hold buffers included, because its 0.5 um long hvt pfet falls in a model bin that ngspice cannot evaluate at the ss corner. A SLEEP launched by a flop whose clock leads CLK is therefore taken only at the next edge. Its hold at the pin is -1.039 ns at worst and its set-up 3.411 ns (doc/pin-timing.md), and the datasheet guarantees a hold of -0.90 ns, the minimum input delay of the flow's constraints. The falling-edge gate and flop take SLEEP from the pin, because a falling SLEEP must reach them within the high phase. The flow keeps the delay cells by a dont_touch, builds its clock tree after the rising-edge gate only, so that CLK drives both gates directly and nothing ahead of them switches while the macro sleeps with CLK running, and buffers the ports with plain buffers. Every bench simulates the routed netlist with each net's routed capacitance. ISO falls about 0.95 ns after CLK at tt through the rising gate, the clock tree, its flop and a port buffer, and the read on the ready edge waits for it. The sequencer turns segment 1 on at the first falling edge that sees SLEEP low. The next rising edge turns segment 2 on, drops ISO and raises READY. The rising edge that sees SLEEP high drops READY, raises ISO and turns both segments off, so CLK may stop at either level after it, or keep running.
+SLEEP reaches the sequencer's rising-edge clock gate and flops through five kit clock delay buffers (sky130_fd_sc_hd__clkdlybuf4s50_1), which hold it back longer than the gated clock takes to reach the flops. The kit's delay gate sky130_fd_sc_hd__dlygate4sd3_1 is kept out of the sequencer, the flow's hold buffers included, because its 0.5 um long hvt pfet falls in a model bin that ngspice cannot evaluate at the ss corner. A SLEEP launched by a flop whose clock leads CLK is therefore taken only at the next edge. Its hold at the pin is -0.969 ns at worst and its set-up 3.175 ns (doc/pin-timing.md), and the datasheet guarantees a hold of -0.90 ns, the minimum input delay of the flow's constraints. A falling SLEEP may come up to 3.5 ns after CLK rises, its maximum input delay there. The falling-edge gate and flop take SLEEP from the pin, because a falling SLEEP must reach them within the high phase. The flow keeps the delay cells and a clkbuf_2 behind the rising-edge gate by a dont_touch, builds its clock tree behind that buffer only, so that CLK drives both gates directly and nothing ahead of them switches while the macro sleeps with CLK running, and drives the ports from the logic without port buffers. ISO's flop takes the rising gate's output ahead of the buffer, and ISO's fall carries an output delay of 8.45 ns in the constraints, 1.55 ns after CLK at the slow Liberty corner, so that it reaches the output NORs before the data of the slowest running read. In the read bench at ss_cold, -40 C ISO leaves the sequencer 0.64 ns after CLK and reaches 10% at the NORs at 1.19 ns, 0.36 ns ahead of the slowest latch output. The constraints time every half cycle at 4.5 ns, the shorter phase of a 45% or 55% duty cycle, by 0.5 ns more clock uncertainty between opposite edges. Every bench simulates the routed netlist with each net's routed capacitance. The sequencer turns segment 1 on at the first falling edge that sees SLEEP low. The next rising edge turns segment 2 on, drops ISO and raises READY. The rising edge that sees SLEEP high drops READY, raises ISO and turns both segments off, so CLK may stop at either level after it, or keep running.
 
 The sequencer gates its own clock while asleep. Two kit clock gates (`sky130_fd_sc_hd__dlclkp_1`), one on CLK for the rising-edge flops and one on its inverse for the falling-edge flop, are enabled while SLEEP is low or segment 1 is on. The falling-edge gate latches its enable while CLK is high, so the falling edge after SLEEP falls still reaches the segment 1 flop, and the wake still takes two edges. A clock that runs through sleep costs 2.6 uA at ff_hot in the sleepclk bench, counting the sequencer, the header and the clock tree, against 5.6 uA before the gates were added.
 
@@ -71,8 +71,8 @@ The model leaves out the write address registers and predecode, the leakage of t
 | bench | circuit | figures |
 |---|---|---|
 | macro | whole macro, 5,173 transistors with the bench's input buffers (m-multiplied instances counted once). Starts asleep, wakes in two edges, a read and a write on the ready edge, checkerboard and inverse to every word with both ports reading words already written, two cycles with WE low on words whose data differ from the bitlines, each read in the next cycle, ten cycles of seeded random traffic, read-back of the last two writes, and a stop 1 ns after the last edge | errors, power_mw |
-| sleep | whole macro. Starts asleep with VDDP at 0 V and the sequencer, the header's gates and the ISO buffers at their reset values, checks that VDDP is below 0.1 V at the falling edge that starts the first wake, a read and a write on that ready edge, 50 us of sleep with CLK stopped high, a wake with a read and a write, 1 us of sleep with CLK stopped low, a wake with a read and a write, then every word on both ports, which also reads back the three ready-edge writes | ready_ns, wake_errors, retention_errors, sleep_ua, inrush_ma, cold_vddp_mv, sleep_lead_ns |
-| read | about 2,400 devices with the bench's flops. CLK pin through a kit clock buffer, clock tree with its left-out loads as capacitance, address latches launched from kit flops, read predecode and row drivers, header and sequencer, the far tile row and far tile column of the array drawn, every read column, and the data registers, WE register and write drivers of bits 12 to 15. Cold wake with a 4.5 ns low phase before the ready edge and 4.5 ns high phases after it, both ports on row 15 on the ready edge with every measured read against the coupling of write bitlines that the presets make flip, the keeper case on each port, reads that flip every output both ways, and at every read edge a flip of the write bitlines of bits 12 to 15 in the direction that couples against the reads (no row is written), which the measurement checks | access_ns, wrong_bits, output_hold_ns |
+| sleep | whole macro. Starts asleep with VDDP at 0 V and the sequencer, the header's gates and the ISO buffers at their reset values, checks that VDDP is below 0.1 V at the falling edge that starts the first wake, a read and a write on that ready edge, 50 us of sleep with CLK stopped high, a wake with a read and a write, 1 us of sleep with CLK stopped low, a wake with a read and a write, then every word on both ports, which also reads back the three ready-edge writes. Each ready edge reads the word it writes, so every word is read after each sleep before it is written again. The run fails if a write wordline rises from a sleep edge until the first write of the next wake, or an output stands above 10% of the supply from ISO's rise until the ready edge | ready_ns, wake_errors, retention_errors, sleep_ua, inrush_ma, cold_vddp_mv, sleep_lead_ns |
+| read | about 2,400 devices with the bench's flops. CLK pin through a kit clock buffer, clock tree with its left-out loads as capacitance, address latches launched from kit flops, read predecode and row drivers, header and sequencer, the far tile row and far tile column of the array drawn, every read column, and the data registers, WE register and write drivers of bits 12 to 15. Cold wake with a 4.5 ns low phase before the ready edge and 4.5 ns high phases after it, both ports on row 15, a row of ones, on the ready edge with all 32 of its stacks on and WBL of every measured bit rising, the keeper case on each port, reads that flip every output both ways, and at every read edge a flip of the write bitlines of bits 12 to 15 (no row is written), which the measurement checks. The measurement times the ready edge against the running edges and each rising write bitline against the read bitline it couples into | access_ns, wrong_bits, output_hold_ns, ready_access_ns, running_access_ns, ready_ratio, aggressor_lead_ns, late_flips |
 | write | about 900 devices. Write registers launched from kit flops, write predecode and row drivers, rows 14 and 15 with whole write columns on two bits, two rows written back to back with opposite data | write_ns, failed_writes, write_hold_ns |
 | column | one read column of 16 cells under mismatch, each stack and footer its own instance, the other 15 bits of the read row discharging through the same four footers, the keeper case with the write drivers flipping against it through the extracted write-to-read coupling, a read of a 1, a write of one cell against its pull-up | keeper_margin_mv, trip_ns, write_ns, bounce_mv, trip_mv |
 | sleepclk | sequencer, header and clock tree asleep with CLK running at 100 MHz for 155 ns | sleep_ua |
@@ -82,7 +82,7 @@ The model leaves out the write address registers and predecode, the leakage of t
 
 Every output is sampled 4.5 ns after its edge and again at the next rising edge. The sleep bench's measurement fails the run if VDDP has not settled by the end of the first sleep. Every transient bench starts with `uic` from its initial conditions, because the operating point with a preset array took most of the run, and uses KLU. The whole-macro benches also use device bypass, which cut a read deck's run time by 17% with the same number of time points.
 
-The whole-macro benches drive their inputs from kit buffers whose inputs change just after each rising edge, about as late as a kit flop's outputs would. Thirty flops would add 600 devices that switch at every edge to runs that cost about 0.25 s of CPU a time point. The hold race at the inputs is simulated in the read and write benches, which keep the kit flops. In the whole-macro benches SLEEP comes from a kit buffer about 0.85 ns before the edge that must not see it, the earliest that its hold of -0.90 ns allows, and the sleep bench's measurement fails the run if SLEEP ever leads an edge by more. The read bench launches SLEEP from a kit flop. The sleep bench runs its 50 us sleep with a TMAX of 50 ns, because with 500 ns steps a sequencer flop flipped in the sleep.
+The whole-macro benches drive their inputs from kit buffers whose inputs change just after each rising edge, about as late as a kit flop's outputs would. Thirty flops would add 600 devices that switch at every edge to runs that cost about 0.25 s of CPU a time point. The hold race at the inputs is simulated in the read and write benches, which keep the kit flops. In the whole-macro benches SLEEP comes through a copy of the clock's path (100 ohm into a kit clkbuf_8 with the CLK pin's load), so that its lead tracks the clock at every corner, 0.875 to 0.889 ns before the edge that must not see it, just inside its hold of -0.90 ns, which the stimulus and both measurements read from the constraints. Each measurement fails the run if SLEEP ever leads an edge by more. The read bench launches SLEEP from a kit flop. The sleep bench runs its 50 us sleep with a TMAX of 50 ns, because with 500 ns steps a sequencer flop flipped in the sleep.
 
 ## Departures from the first plan
 
@@ -95,5 +95,5 @@ The whole-macro benches drive their inputs from kit buffers whose inputs change 
 | read bench of about 1,500 transistors, write bench of about 800 | about 2,400 and 900 | the read bench keeps every read column, because with stand-ins for 24 of them it drew less than half the VDDP current at a read edge and read 4 to 6% fast, and the write path of its four measured bits, whose write bitlines couple into the read bitlines |
 | rows share supply rails | each row of the tile has its own rails | mirroring the second row would flip its read stacks |
 | bit cell of 3.2 um by 3.0 um | 3.6 um by 4.7 um | the stacked device bands under the logic rules |
-| whole-macro benches launch inputs from kit flops | kit buffers timed to the clock, SLEEP 0.85 ns before the edge that must not see it | 600 fewer devices in the two longest benches, and SLEEP at its guaranteed hold |
+| whole-macro benches launch inputs from kit flops | kit buffers timed to the clock, SLEEP through a copy of the clock's path 0.88 to 0.89 ns before the edge that must not see it | 600 fewer devices in the two longest benches, and SLEEP at its guaranteed hold |
 | inputs sampled with a hold time of 0 ns | SLEEP behind five delay cells, with a hold time of -0.90 ns | a flop whose clock leads CLK must not wake or sleep the macro one edge early |

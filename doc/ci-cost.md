@@ -2,6 +2,25 @@
 
 CI builds the routed sequencer and the drawn tile, runs the tests, and then runs `signoff run` on signoff/regfile.toml and signoff/tile.toml, whole, on a clean clone. The plan's budget is 40 minutes of wall time and 150 CPU-minutes on 8 cores. CI itself is refused after 120 minutes, and a later machine may have only 2 cores, so the same work must also fit there.
 
+## The run of commit a4e00e5
+
+The clean-clone run of `.ci/run` on commit a4e00e5 (2026-12-22, 8 cores, `signoff run -j 6`, nothing else on the machine) ended in SIGNOFF PASS for the tile and SIGNOFF OPEN for the macro, whose one open row is the project's own and out of reach (doc/aggressor-timing.md). It took 24 minutes 13 s of wall time and 131 CPU-minutes of user time (`/usr/bin/time` around `.ci/run`), with a largest run of 3.73 GB. That is within the budget of 40 minutes and 150 CPU-minutes, but this machine ran the same work about 1.7 times as fast as the one that ran commit d392444 below, whose whole-macro runs took 3% fewer iterations, so the budget holds on one machine and not on the other, and `ci_budget` stays in signoff/pending.
+
+| bench | runs | CPU minutes | Newton iterations in all |
+|---|---|---|---|
+| macro | 5 | 53.8 | 135,680 |
+| sleep | 5 | 43.3 | 103,480 |
+| read | 10 | 10.1 | 46,805 |
+| column and its planted fault | 120 and 60 | 6.6 and 2.8 | 256,877 and 126,504 |
+| model | 5 | 7.6 | |
+| write | 10 | 1.8 | 35,731 |
+| tile_read and its planted fault | 5 and 5 | 0.8 and 0.8 | 3,967 and 3,961 |
+| sleepclk | 5 | 1.1 | 43,331 |
+| hnm | 30 | 0.2 | |
+| sequencer, sequencer_flow and the late-ISO fault | 1 each | 0.2 | |
+
+Against commit d392444 the macro bench took 3.3% more iterations and the sleep bench 3.0% more, from the routed sequencer of this revision, the header's two inverters of segment 1's state and the SLEEP source that copies the clock's path. The read bench took 4.5% fewer, with its all-ones row on the ready edge. Held to 2 cores, this work would take about 66 minutes on this machine and about 2 hours on the slower one (every run's CPU time over two, plus the build and the tests), near CI's 120 minutes, so a 2-core CI still depends on the machine.
+
 ## The run of commit d392444
 
 The clean-clone run of `.ci/run` on commit d392444 (2026-12-21, 8 cores, `signoff run -j 6`, nothing else on the machine) ended in SIGNOFF PASS for both configurations. It took 41 minutes 56 s of wall time and 224 CPU-minutes of user time (`/usr/bin/time` around `.ci/run`), with a largest run of 3.70 GB. The build and the tests took the first 2.5 minutes. Both budgets are missed, so the item stays in signoff/pending as `ci_budget`. The clean-clone run of commit cbd55e6, whose benches differ only in the 20 fF on READY in the model's clock deck, took 39 minutes 45 s and 214 CPU-minutes, with one more single-thread simulation on the machine for its first 8 minutes.
