@@ -151,8 +151,8 @@ Each figure below is from the same run: the run time that ngspice reported for i
 
 | bench | devices | runs in CI | time a run | time points a run | CPU minutes in all | peak memory |
 |---|---|---|---|---|---|---|
-| macro | 5,197 transistors, about 17,570 capacitors | 5 corners | 10.8 min | 4,361 | 53.8 | 3.6 GB |
-| sleep | 5,197 transistors, about 17,570 capacitors | 5 corners | 8.7 min | 4,076 | 43.3 | 3.6 GB |
+| macro | 5,213 transistors, about 17,570 capacitors | 5 corners | 10.8 min | 4,361 | 53.8 | 3.6 GB |
+| sleep | 5,213 transistors, about 17,570 capacitors | 5 corners | 8.7 min | 4,076 | 43.3 | 3.6 GB |
 | read | 2,521 transistors, about 6,290 capacitors | 5 corners x 2 temperatures | 61 s | 753 | 10.1 | 1.8 GB |
 | model | block decks, then the read bench's deck | 5 corners | 91 s | | 7.6 | 1.8 GB |
 | column | 431 transistors | 30 samples at fs_hot, ss_cold, sf_hot and ff_hot, and 60 more for the planted fault | 3.3 s | 548 | 6.6 and 2.8 | 0.32 GB |
