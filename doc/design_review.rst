@@ -504,3 +504,21 @@ of commit a4e00e5 unless another run is named.
        signoff's FLOW_HOME, /opt/orfs/flow, and stops with a message naming FLOW_HOME when that
        holds no flow. The text and the clock deck's loads are corrected.
      - tests/test_sequencer_flow_home.py, ``sequencer_flow``, model bench at every corner
+
+A later reading of the documents against runs outside the project's benches found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The datasheet gave the running clock's sleep share from schematic kit cells as whole, and
+       pin set-up without its drive; sharper edges need more write set-up.
+     - minor
+     - Share marked a lower bound; the drive named.
+     - none (documents only)

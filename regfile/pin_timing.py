@@ -610,6 +610,11 @@ def markdown(rows, steps, runs, cpu_s, run_commit, jobs=2):
         "",
         hold_sentence(rows, groups),
         "",
+        "The figures hold for the drive of doc/pin-timing.md, a kit clkbuf_8 on CLK beside 54 fF of flop clock "
+        "pins and a kit buf_1 on each input. With sharper edges at the pins the write inputs need more set-up than "
+        "the table gives, and a write address that changed somewhat more than this set-up before the edge has been "
+        "written to the wrong word at ss_cold, -40 C.",
+        "",
         "## Every corner",
         "",
         "Each run searches set-up and hold together, so every corner has both figures, including those that "

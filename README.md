@@ -96,7 +96,7 @@ The whole-macro benches at each corner. Only the power at tt and the sleep curre
 
 The sleep bench also fails a run in which a write wordline rises above 10% of the supply from each sleep edge, or the run's start, until the first write after the wake, or an output stands above 10% from ISO's rise until the ready edge. Every wake's ready edge reads the word that it writes, which returns the word's value from before the sleep, so every word is read after each sleep before it is written again.
 
-The worst sleep current is at fs_hot, where the array leaks more than at ff_hot. doc/architecture.md splits it by where it flows. A clock that keeps running through sleep adds the sleepclk bench's figure, 1.73 to 2.54 uA over the five corners.
+The worst sleep current is at fs_hot, where the array leaks more than at ff_hot. doc/architecture.md splits it by where it flows. A clock that keeps running through sleep adds the sleepclk bench's figure, 1.73 to 2.54 uA over the five corners, a lower bound, because that bench takes the kit cells from their schematic netlists.
 
 ### What moved in this revision
 

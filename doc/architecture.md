@@ -39,7 +39,7 @@ RST_N, an asynchronous active-low reset on VDD, puts the sequencer in the sleep 
 
 SLEEP reaches the sequencer's rising-edge clock gate and flops through five kit clock delay buffers (sky130_fd_sc_hd__clkdlybuf4s50_1), which hold it back longer than the gated clock takes to reach the flops. The kit's delay gate sky130_fd_sc_hd__dlygate4sd3_1 is kept out of the sequencer, the flow's hold buffers included, because its 0.5 um long hvt pfet falls in a model bin that ngspice cannot evaluate at the ss corner. A SLEEP launched by a flop whose clock leads CLK is therefore taken only at the next edge. Its hold at the pin is -0.969 ns at worst and its set-up 3.175 ns (doc/pin-timing.md), and the datasheet guarantees a hold of -0.90 ns, the minimum input delay of the flow's constraints. A falling SLEEP may come up to 3.5 ns after CLK rises, its maximum input delay there. The falling-edge gate and flop take SLEEP from the pin, because a falling SLEEP must reach them within the high phase. The flow keeps the delay cells and a clkbuf_2 behind the rising-edge gate by a dont_touch, builds its clock tree behind that buffer only, so that CLK drives both gates directly and nothing ahead of them switches while the macro sleeps with CLK running, and drives the ports from the logic without port buffers. ISO's flop takes the rising gate's output ahead of the buffer, and ISO's fall carries an output delay of 8.45 ns in the constraints, 1.55 ns after CLK at the slow Liberty corner, so that it reaches the output NORs before the data of the slowest running read. In the read bench at ss_cold, -40 C ISO leaves the sequencer 0.64 ns after CLK and reaches 10% at the NORs at 1.19 ns, 0.36 ns ahead of the slowest latch output. The constraints time every half cycle at 4.5 ns, the shorter phase of a 45% or 55% duty cycle, by 0.5 ns more clock uncertainty between opposite edges. Every bench simulates the routed netlist with each net's routed capacitance. The sequencer turns segment 1 on at the first falling edge that sees SLEEP low. The next rising edge turns segment 2 on, drops ISO and raises READY. The rising edge that sees SLEEP high drops READY, raises ISO and turns both segments off, so CLK may stop at either level after it, or keep running.
 
-The sequencer gates its own clock while asleep. Two kit clock gates (`sky130_fd_sc_hd__dlclkp_1`), one on CLK for the rising-edge flops and one on its inverse for the falling-edge flop, are enabled while SLEEP is low or segment 1 is on. The falling-edge gate latches its enable while CLK is high, so the falling edge after SLEEP falls still reaches the segment 1 flop, and the wake still takes two edges. A clock that runs through sleep costs 2.6 uA at ff_hot in the sleepclk bench, counting the sequencer, the header and the clock tree, against 5.6 uA before the gates were added.
+The sequencer gates its own clock while asleep. Two kit clock gates (`sky130_fd_sc_hd__dlclkp_1`), one on CLK for the rising-edge flops and one on its inverse for the falling-edge flop, are enabled while SLEEP is low or segment 1 is on. The falling-edge gate latches its enable while CLK is high, so the falling edge after SLEEP falls still reaches the segment 1 flop, and the wake still takes two edges. A clock that runs through sleep costs 2.6 uA at ff_hot in the sleepclk bench (a lower bound, from the kit cells' schematic netlists), counting the sequencer, the header and the clock tree, against 5.6 uA before the gates were added.
 
 | header part | device | size |
 |---|---|---|
@@ -58,7 +58,7 @@ The table splits the sleep current with CLK stopped low and VDDP discharged, aft
 | ff_hot, 1.98 V, 100 C | 1.686 uA | 0.040 uA | 0.006 uA | 1.732 uA |
 | fs_hot, 1.62 V, 100 C | 2.060 uA | 0.030 uA | 0.003 uA | 2.093 uA |
 
-The array is 97% of the sleep current, about 6.6 nA a cell at ff_hot and 8.0 nA at fs_hot. fs_hot is therefore the worst corner for sleep current, although the specification's row is at ff_hot. A running clock adds about 2.5 uA at ff_hot (sleepclk bench).
+The array is 97% of the sleep current, about 6.6 nA a cell at ff_hot and 8.0 nA at fs_hot. fs_hot is therefore the worst corner for sleep current, although the specification's row is at ff_hot. A running clock adds about 2.5 uA at ff_hot (sleepclk bench), a lower bound, from the kit cells' schematic netlists.
 
 ## Behavioural model
 

@@ -42,7 +42,7 @@ An output that holds a 1 dips toward 0 just after each rising edge, while its la
 
 ### Sleep
 
-Raise SLEEP before a rising edge and keep it high while the macro sleeps. That edge drops READY, raises ISO and turns both header segments off. Every wordline, footer enable and output driver is then held low in logic, QA and QB go low, and VDDP decays slowly through the periphery's leakage. Do not launch an access on the edge that sees SLEEP high. From that edge on, CLK may stop at either level or keep running. The sequencer gates its own clock while asleep, so a running clock adds little (see Power).
+Raise SLEEP before a rising edge and keep it high while the macro sleeps. That edge drops READY, raises ISO and turns both header segments off. Every wordline, footer enable and output driver is then held low in logic, QA and QB go low, and VDDP decays slowly through the periphery's leakage. Do not launch an access on the edge that sees SLEEP high. From that edge on, CLK may stop at either level or keep running. The sequencer gates its own clock while asleep, which limits what a running clock adds (see Power).
 
 ### Wake
 
@@ -73,7 +73,7 @@ Set-up and hold at the pins, between 50% crossings, from `make pin-timing` (doc/
 | D | 0.488 ns | ss_cold, -40 C | -0.038 ns | ff_hot, -40 C |
 | WE | 0.485 ns | ss_cold, -40 C | -0.040 ns | ff_hot, -40 C |
 
-These searches moved address bit 0 of each port and data bits 12 to 15, and no mismatch was simulated.
+These searches moved address bit 0 of each port and data bits 12 to 15, and no mismatch was simulated. The figures hold for the drive of doc/pin-timing.md, a kit clkbuf_8 on CLK beside 54 fF of flop clock pins and a kit buf_1 on each input. With sharper edges at the pins the write inputs need more set-up than the table gives, and a write address that changed somewhat more than this set-up before the edge has been written to the wrong word at ss_cold, -40 C.
 
 SLEEP's set-up and hold come from the same target's searches on the routed sequencer (doc/pin-timing.md, the same runs). A rising SLEEP is timed against the rising edge that puts the macro to sleep. A falling SLEEP goes straight to the falling-edge clock gate that turns segment 1 on, so its set-up is timed against CLK falling, and its hold against the rising edge before it, which must still see SLEEP high.
 
@@ -126,7 +126,7 @@ Sleep current with CLK stopped and VDDP settled, from the whole-macro sleep benc
 
 At the cold corners the transistor figure is mostly ngspice's gmin of 1e-12 S across every reverse-biased junction, which the model's decks leave out (doc/model-sweep.md).
 
-The limit of 10 uA and the stretch goal of 2 uA are specified at ff_hot, 1.98 V and 100 C. fs_hot draws more, because the array leaks more there, and so the stretch goal holds at its own corner only. The array carries about 97% of the sleep current. A clock that keeps running through sleep adds the sequencer's and the clock tree's share, 1.73 uA to 2.54 uA over the five corners (sleepclk bench, schematic).
+The limit of 10 uA and the stretch goal of 2 uA are specified at ff_hot, 1.98 V and 100 C. fs_hot draws more, because the array leaks more there, and so the stretch goal holds at its own corner only. The array carries about 97% of the sleep current. A clock that keeps running through sleep adds the sequencer's and the clock tree's share, 1.73 uA to 2.54 uA over the five corners (sleepclk bench, schematic). The bench takes the kit cells from their schematic netlists, which leave out their internal wiring, so the drawn cells draw more and this share is a lower bound.
 
 The plot gives the model's sleep current at 1.98 V against temperature for each process corner, with the whole macro's figures at 100 C (`make model-sweep` on commit a4e00e5, after its clean-clone CI).
 

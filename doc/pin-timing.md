@@ -17,6 +17,8 @@ The set-up time of each input is the worst of ss_cold, sf_hot and tt, and its ho
 
 Every hold time is negative, so the aim of 0 ns at ff_hot is met. The least margin is 38 ps, on D at ff_hot, -40 C.
 
+The figures hold for the drive of doc/pin-timing.md, a kit clkbuf_8 on CLK beside 54 fF of flop clock pins and a kit buf_1 on each input. With sharper edges at the pins the write inputs need more set-up than the table gives, and a write address that changed somewhat more than this set-up before the edge has been written to the wrong word at ss_cold, -40 C.
+
 ## Every corner
 
 Each run searches set-up and hold together, so every corner has both figures, including those that the datasheet does not take. The run named beside a figure is the last step that passed. The last column gives the pin offsets of the last steps that failed, set-up first.
